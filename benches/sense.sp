@@ -1,0 +1,47 @@
+rimstone-rom sense-node levels 6 ns after the address change, against each trip point
+.include $ROOT/cells/rom_array.spice
+.include $ROOT/build/stimulus/worst.inc
+.include $ROOT/benches/fixture.inc
+.csparam supply={vdd}
+Vmargin margin_source 0 0
+Vclk clk_source 0 0
+
+* the macro as rimstone_rom wires it, with the sense nodes at bench level
+XARRAY a0 a1 a2 a3 a4 a5 ba0 ba1 ba2 ba3 ba4 ba5 test margin pre_n pb sn0 sn1 sn2 sn3 vdd 0 rom_array
+XS0 sn0 pre_n margin pb d0 vdd 0 rom_sense
+XS1 sn1 pre_n margin pb d1 vdd 0 rom_sense
+XS2 sn2 pre_n margin pb d2 vdd 0 rom_sense
+XS3 sn3 pre_n margin pb d3 vdd 0 rom_sense
+
+* trip-point probe, open during the transient and 1 ohm for the sweep afterwards
+Vtrip trip 0 0
+RT0 sn0 trip 1e12
+RT1 sn1 trip 1e12
+RT2 sn2 trip 1e12
+RT3 sn3 trip 1e12
+
+.options reltol=1e-4 method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(sn0) v(sn1) v(sn2) v(sn3) v(xs0.stage1) v(xs1.stage1) v(xs2.stage1) v(xs3.stage1)
+tran 10p $&window_stop 0 50p
+let sn0 = v(sn0)
+let sn1 = v(sn1)
+let sn2 = v(sn2)
+let sn3 = v(sn3)
+wrdata sense.txt sn0 sn1 sn2 sn3
+
+alter RT0 1
+alter RT1 1
+alter RT2 1
+alter RT3 1
+dc Vtrip 0 $&supply 2m
+let inv0 = v(xs0.stage1)
+let inv1 = v(xs1.stage1)
+let inv2 = v(xs2.stage1)
+let inv3 = v(xs3.stage1)
+wrdata trip.txt inv0 inv1 inv2 inv3
+.endc
+.end

@@ -1,0 +1,20 @@
+rimstone-rom standby current after an access, CLK running with TEST low
+.include $ROOT/cells/rimstone_rom.spice
+.include $ROOT/cells/rom_array.spice
+.include $ROOT/build/stimulus/standby.inc
+.include $ROOT/benches/fixture.inc
+.csparam supply={vdd}
+Vmargin margin_source 0 0
+Vclk clk_source 0 pulse(0 {vdd} 3n 100p 100p 4.9n 10n)
+XDUT a0 a1 a2 a3 a4 a5 ba0 ba1 ba2 ba3 ba4 ba5 test margin clk rst_n d0 d1 d2 d3 vdd 0 rimstone_rom
+.options reltol=1e-4 method=gear
+.control
+set num_threads=1
+save i(vdd)
+* the quiet window starts 50 ns after the last address change and spans ten clock periods
+tran 10p 170n 0 100p
+meas tran standby_current avg i(vdd) from=70n to=170n
+let i_standby_ua = -standby_current*1e6
+echo "i_standby_ua = $&i_standby_ua"
+.endc
+.end

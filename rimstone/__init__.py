@@ -1,0 +1,1 @@
+"""Scripts of the rimstone-rom macro: code file, generators and waveform measures."""

@@ -1,0 +1,234 @@
+"""Measures of the read, access, sense and margin benches, taken from their wrdata files."""
+
+import argparse
+import os
+import sys
+from bisect import bisect_left
+from pathlib import Path
+
+from rimstone.codefile import BITS, CodeFileError, read_code
+from rimstone.stimulus import PERIOD, SAMPLE, SENSE_AT, SequenceError, margin_offset, read_steps, schedule
+
+LOW_BAND = 0.3   # a data output between these shares of the supply is neither 0 nor 1
+HIGH_BAND = 0.7
+
+
+class MeasureError(ValueError):
+    """A waveform or input that can't give the figure."""
+
+
+class Waveform:
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames. The first
+    column is the scale: time for a transient, the swept source for a DC sweep."""
+
+    def __init__(self, path, scale="time"):
+        path = Path(path)
+        try:
+            lines = path.read_text(encoding="ascii").splitlines()
+        except FileNotFoundError:
+            raise MeasureError(f"{path}: no such waveform file") from None
+        if len(lines) < 3:
+            raise MeasureError(f"{path}: no data")
+        self.names = [name.lower() for name in lines[0].split()]
+        if not self.names or self.names[0] != scale:
+            raise MeasureError(f"{path}:1: header must start with {scale!r}, found {lines[0][:60]!r}")
+        rows = []
+        for number, line in enumerate(lines[1:], start=2):
+            fields = line.split()
+            if len(fields) != len(self.names):
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, {len(self.names)} expected")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line[:60]!r}") from None
+        self.columns = {name: [row[index] for row in rows] for index, name in enumerate(self.names)}
+        self.time = self.columns[scale]
+        if any(later <= earlier for earlier, later in zip(self.time, self.time[1:])):
+            raise MeasureError(f"{path}: {scale} does not rise")
+        self.path = path
+
+    def signal(self, name):
+        key = name.lower()
+        if key not in self.columns:
+            raise MeasureError(f"{self.path}: no column {name}")
+        return self.columns[key]
+
+    def at(self, name, time):
+        values = self.signal(name)
+        if not self.time[0] <= time <= self.time[-1]:
+            raise MeasureError(f"{self.path}: {time:.4g} s is outside the run")
+        index = bisect_left(self.time, time)
+        if self.time[index] == time:
+            return values[index]
+        t0, t1 = self.time[index - 1], self.time[index]
+        return values[index - 1] + (values[index] - values[index - 1]) * (time - t0) / (t1 - t0)
+
+    def crossings(self, name, level, start, stop):
+        """Times at which a signal crosses a level between start and stop, in order."""
+        values = self.signal(name)
+        found = []
+        for index in range(max(bisect_left(self.time, start), 1), len(self.time)):
+            t0, t1 = self.time[index - 1], self.time[index]
+            if t1 > stop:
+                break
+            v0, v1 = values[index - 1] - level, values[index] - level
+            if v0 == 0 or (v0 < 0) == (v1 < 0):
+                continue
+            crossing = t0 + (t1 - t0) * v0 / (v0 - v1)
+            if crossing >= start:
+                found.append(crossing)
+        return found
+
+
+def data_bits(waveform, time, vdd):
+    """Bits read on D at one time; None for a level inside the forbidden band."""
+    bits = []
+    for bit in range(BITS):
+        level = waveform.at(f"v(d{bit})", time) / vdd
+        bits.append(None if LOW_BAND < level < HIGH_BAND else int(level >= HIGH_BAND))
+    return bits
+
+
+def read_errors(waveform, steps, words, vdd):
+    """Bit errors over the measured steps, with each step's address, word expected and word read."""
+    errors, report = 0, []
+    _, timed = schedule(steps)
+    for start, step in timed:
+        if not step.measured:
+            continue
+        bits = data_bits(waveform, start + SAMPLE, vdd)
+        expected = words[step.address]
+        wrong = sum(bit is None or bit != (expected >> index) & 1 for index, bit in enumerate(bits))
+        errors += wrong
+        shown = "".join("x" if bit is None else str(bit) for bit in reversed(bits))
+        report.append((step.address, expected, shown, wrong))
+    return errors, report
+
+
+def access_times(waveform, steps, words, vdd):
+    """Address pin at half supply to the last half-supply crossing of any D, for each measured step
+    whose data move. A step whose outputs end wrong is an error, not a time."""
+    half = vdd / 2
+    initial, timed = schedule(steps)
+    previous = initial
+    times = []
+    for start, step in timed:
+        changed = [bit for bit in range(6) if (step.address ^ previous) >> bit & 1]
+        previous = step.address
+        if not step.measured:
+            continue
+        if not changed:
+            raise MeasureError(f"step to address {step.address} changes no address bit")
+        stop = start + PERIOD
+        pin_times = [t for bit in changed for t in waveform.crossings(f"v(a{bit})", half, start, stop)[:1]]
+        if len(pin_times) != len(changed):
+            raise MeasureError(f"an address pin of the step to {step.address} never crossed half supply")
+        pin = min(pin_times)
+        bits = data_bits(waveform, start + SAMPLE, vdd)
+        expected = words[step.address]
+        if bits != [(expected >> bit) & 1 for bit in range(BITS)]:
+            raise MeasureError(f"step to address {step.address} read {bits}, expected {expected:X}")
+        last = [t for bit in range(BITS) for t in waveform.crossings(f"v(d{bit})", half, pin, stop)]
+        if last:
+            times.append((step.address, max(last) - pin))
+    if not times:
+        raise MeasureError("no measured step moved any data output")
+    return times
+
+
+def trip_points(waveform, vdd):
+    """First-inverter trip point of each sense amplifier: input level where its output equals it."""
+    sweep = waveform.time
+    trips = []
+    for bit in range(BITS):
+        output = waveform.signal(f"inv{bit}")
+        difference = [out - level for out, level in zip(output, sweep)]
+        found = [
+            sweep[i - 1] + (sweep[i] - sweep[i - 1]) * difference[i - 1] / (difference[i - 1] - difference[i])
+            for i in range(1, len(sweep))
+            if (difference[i - 1] > 0) != (difference[i] > 0)
+        ]
+        if len(found) != 1 or not 0 < found[0] < vdd:
+            raise MeasureError(f"sense amplifier {bit}: {len(found)} trip points in the sweep")
+        trips.append(found[0])
+    return trips
+
+
+def sense_levels(waveform, steps, words, offset=0.0):
+    """Sense-node level of every bit of every measured step, 6 ns after its address change:
+    (address, bit, stored bit, level)."""
+    levels = []
+    _, timed = schedule(steps)
+    for start, step in timed:
+        if step.measured:
+            for bit in range(BITS):
+                level = waveform.at(f"sn{bit}", start + offset + SENSE_AT)
+                levels.append((step.address, bit, (words[step.address] >> bit) & 1, level))
+    return levels
+
+
+def sense_margins(levels, trips):
+    """Worst SN-high level above the trip point and worst SN-low level below it, in volts."""
+    high = [level - trips[bit] for _, bit, stored, level in levels if stored == 0]
+    low = [trips[bit] - level for _, bit, stored, level in levels if stored == 1]
+    if not high or not low:
+        raise MeasureError("the steps need both SN-high and SN-low cases")
+    return min(high), min(low)
+
+
+def margin_shift(normal, margin):
+    """Smallest rise of an SN-low level from normal to margin mode, over the same steps."""
+    if [entry[:3] for entry in normal] != [entry[:3] for entry in margin]:
+        raise MeasureError("normal and margin runs hold different steps")
+    shifts = [after[3] - before[3] for before, after in zip(normal, margin) if before[2] == 1]
+    if not shifts:
+        raise MeasureError("no SN-low case among the steps")
+    return min(shifts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["read", "access", "sense", "margin"])
+    parser.add_argument("case_file")
+    parser.add_argument("--code", default="rom/code.hex")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    args = parser.parse_args(argv)
+
+    try:
+        if args.vdd is None:
+            raise MeasureError("no supply given (--vdd or SIGNOFF_VDD)")
+        words = read_code(args.code)
+        steps = read_steps(args.case_file)
+        folder = Path(args.dir)
+
+        if args.bench == "read":
+            errors, report = read_errors(Waveform(folder / "read.txt"), steps, words, args.vdd)
+            for address, expected, shown, wrong in report:
+                print(f"word {address:2d}: expected {expected:04b} read {shown}" + (" <" if wrong else ""))
+            print(f"bit_errors = {errors}")
+        elif args.bench == "access":
+            times = access_times(Waveform(folder / "access.txt"), steps, words, args.vdd)
+            for address, time in times:
+                print(f"step to {address:2d}: {time * 1e9:.3f} ns")
+            print(f"t_access_ns = {max(time for _, time in times) * 1e9:.4f}")
+        elif args.bench == "sense":
+            trips = trip_points(Waveform(folder / "trip.txt", scale="v-sweep"), args.vdd)
+            levels = sense_levels(Waveform(folder / "sense.txt"), steps, words)
+            one, zero = sense_margins(levels, trips)
+            print("trip points: " + " ".join(f"{trip * 1e3:.1f} mV" for trip in trips))
+            print(f"margin_one_mv = {one * 1e3:.2f}")
+            print(f"margin_zero_mv = {zero * 1e3:.2f}")
+        else:
+            waveform = Waveform(folder / "margin.txt")
+            normal = sense_levels(waveform, steps, words)
+            shifted = sense_levels(waveform, steps, words, offset=margin_offset(steps))
+            print(f"shift_mv = {margin_shift(normal, shifted) * 1e3:.2f}")
+    except (MeasureError, CodeFileError, SequenceError) as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+import pytest
+
+from rimstone.codefile import CodeFileError, read_code, string_contents, string_of
+
+
+def write(tmp_path, text):
+    path = tmp_path / "code.hex"
+    path.write_text(text)
+    return path
+
+
+def test_reads_64_words_in_order(tmp_path):
+    words = read_code(write(tmp_path, "".join(f"{i % 16:x}\n" for i in range(64))))
+    assert words[:3] == [0, 1, 2] and words[15] == 15 and words[63] == 15
+
+
+@pytest.mark.parametrize(
+    "text, where",
+    [
+        ("", ":1: empty"),
+        ("1\n" * 63, ":63: file ends after 63 words"),
+        ("1\n" * 65, ":65: extra line"),
+        ("1\n" * 10 + "g\n" + "1\n" * 53, ":11: expected one hex digit"),
+        ("1\n" * 20 + "12\n" + "1\n" * 43, ":21: expected one hex digit"),
+        ("1\n" * 30 + "\n" + "1\n" * 33, ":31: expected one hex digit"),
+    ],
+)
+def test_bad_files_name_file_and_line(tmp_path, text, where):
+    path = write(tmp_path, text)
+    with pytest.raises(CodeFileError) as error:
+        read_code(path)
+    assert str(path) + where in str(error.value)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(CodeFileError, match="no such code file"):
+        read_code(tmp_path / "absent.hex")
+
+
+def test_address_map():
+    # bit b of word A sits in string 4b + A[5:4] at cell A[3:0]
+    assert string_of(0, 0) == 0 and string_of(0, 16) == 1 and string_of(3, 63) == 15 and string_of(2, 47) == 10
+    words = [0] * 64
+    words[37] = 0b0100
+    strings = string_contents(words)
+    assert strings[4 * 2 + 2][5] == 1
+    assert sum(map(sum, strings)) == 1

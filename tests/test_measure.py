@@ -1,0 +1,208 @@
+import pytest
+
+from rimstone import measure
+from rimstone.measure import MeasureError, Waveform
+from rimstone.stimulus import PERIOD, SAMPLE, SENSE_AT, Step, schedule
+
+VDD = 1.2
+STEP = 10e-12
+
+
+def write_waveform(path, names, functions, stop, scale="time", step=STEP):
+    lines = [" ".join([scale] + names)]
+    count = int(round(stop / step))
+    for index in range(count + 1):
+        t = index * step
+        lines.append(" ".join([f"{t:.6e}"] + [f"{function(t):.6e}" for function in functions]))
+    path.write_text("\n".join(lines) + "\n")
+    return Waveform(path, scale=scale)
+
+
+def ramp(t, at, start, end, width=50e-12):
+    if t <= at:
+        return start
+    if t >= at + width:
+        return end
+    return start + (end - start) * (t - at) / width
+
+
+def step_signal(events, initial):
+    """Piecewise signal: list of (time, level) switched with 50 ps ramps."""
+    def value(t):
+        level = initial
+        for at, new in events:
+            level = ramp(t, at, level, new)
+        return level
+    return value
+
+
+def test_waveform_rejects_bad_files(tmp_path):
+    with pytest.raises(MeasureError, match="no such waveform"):
+        Waveform(tmp_path / "none.txt")
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(d0)\n0 0\n1e-9 oops\n2e-9 1\n")
+    with pytest.raises(MeasureError, match=":3: not a number"):
+        Waveform(bad)
+    bad.write_text("time v(d0)\n0 0\n1e-9\n2e-9 1\n")
+    with pytest.raises(MeasureError, match=":3: 1 columns"):
+        Waveform(bad)
+    bad.write_text("v-sweep v(d0)\n0 0\n1 1\n2 1\n")
+    with pytest.raises(MeasureError, match="must start with 'time'"):
+        Waveform(bad)
+
+
+def data_waveform(tmp_path, steps, words, delay, flips=()):
+    """D outputs that settle to each step's word a fixed delay after the step starts."""
+    initial, timed = schedule(steps)
+    functions = []
+    for bit in range(4):
+        events = []
+        for start, step in timed:
+            value = (words[step.address] >> bit) & 1
+            if (step.address, bit) in flips:
+                value ^= 1
+            events.append((start + delay, value * VDD))
+        functions.append(step_signal(events, ((words[initial] >> bit) & 1) * VDD))
+    stop = timed[-1][0] + PERIOD
+    return write_waveform(tmp_path / "read.txt", [f"v(d{bit})" for bit in range(4)], functions, stop, step=100e-12)
+
+
+def test_read_counts_each_wrong_bit(tmp_path):
+    words = [(address * 7) % 16 for address in range(64)]
+    steps = [Step(address, True) for address in (3, 40, 9)]
+    clean = data_waveform(tmp_path, steps, words, 2e-9)
+    assert measure.read_errors(clean, steps, words, VDD)[0] == 0
+    two = data_waveform(tmp_path, steps, words, 2e-9, flips={(40, 0), (9, 3)})
+    errors, report = measure.read_errors(two, steps, words, VDD)
+    assert errors == 2 and [entry[3] for entry in report] == [0, 1, 1]
+    # data that settle only after the sampling point are read wrong too
+    late = data_waveform(tmp_path, steps, words, SAMPLE + 0.1e-9)
+    assert measure.read_errors(late, steps, words, VDD)[0] > 0
+
+
+def test_read_calls_a_middle_level_an_error(tmp_path):
+    words = [0] * 64
+    steps = [Step(5, True)]
+    _, timed = schedule(steps)
+    functions = [lambda t: 0.5 * VDD] + [lambda t: 0.0] * 3
+    waveform = write_waveform(tmp_path / "read.txt", [f"v(d{bit})" for bit in range(4)], functions,
+                              timed[-1][0] + PERIOD, step=100e-12)
+    errors, report = measure.read_errors(waveform, steps, words, VDD)
+    assert errors == 1 and report[0][2] == "000x"
+
+
+def access_waveform(tmp_path, steps, pin_delay, data_events):
+    """Address pins switch pin_delay after each step start; data_events maps a bit to its edges."""
+    initial, timed = schedule(steps)
+    functions = []
+    for bit in range(6):
+        events = [(start + pin_delay, ((step.address >> bit) & 1) * VDD) for start, step in timed]
+        functions.append(step_signal(events, ((initial >> bit) & 1) * VDD))
+    for bit in range(4):
+        functions.append(step_signal(data_events.get(bit, []), 0.0))
+    names = [f"v(a{bit})" for bit in range(6)] + [f"v(d{bit})" for bit in range(4)]
+    return write_waveform(tmp_path / "access.txt", names, functions, timed[-1][0] + PERIOD), timed
+
+
+def test_access_takes_the_last_crossing(tmp_path):
+    words = [0] * 64
+    words[7] = 0b0001
+    steps = [Step(6, False), Step(7, True)]
+    _, timed = schedule(steps)
+    start = timed[2][0]
+    # D0 glitches high early, falls, then rises for good 3 ns after the pin
+    events = {0: [(start + 0.5e-9, VDD), (start + 1.0e-9, 0.0), (start + 3.0e-9, VDD)]}
+    waveform, _ = access_waveform(tmp_path, steps, 0.1e-9, events)
+    times = measure.access_times(waveform, steps, words, VDD)
+    assert times[0][0] == 7
+    assert times[0][1] == pytest.approx(2.9e-9, abs=20e-12)
+
+
+@pytest.mark.parametrize("order", [(2e-9, 4e-9), (4e-9, 2e-9)])
+def test_access_worst_in_both_orders(tmp_path, order):
+    words = [0] * 64
+    words[7] = 0b0010
+    steps = [Step(6, False), Step(7, True), Step(6, True)]
+    _, timed = schedule(steps)
+    events = {1: [(timed[2][0] + order[0], VDD), (timed[3][0] + order[1], 0.0)]}
+    waveform, _ = access_waveform(tmp_path, steps, 0.0, events)
+    times = [t for _, t in measure.access_times(waveform, steps, words, VDD)]
+    assert max(times) == pytest.approx(4e-9, abs=30e-12)
+    assert times[0] == pytest.approx(order[0], abs=30e-12)
+
+
+def test_access_fails_on_wrong_final_data(tmp_path):
+    words = [0] * 64
+    words[7] = 0b0001
+    steps = [Step(6, False), Step(7, True)]
+    waveform, _ = access_waveform(tmp_path, steps, 0.0, {})
+    with pytest.raises(MeasureError, match="expected 1"):
+        measure.access_times(waveform, steps, words, VDD)
+
+
+def test_trip_point_where_output_meets_input(tmp_path):
+    # out = 2.0 - 2 * in for the first gate: meets the input at 2/3 V; the others shifted
+    shifts = [0.0, 0.03, -0.03, 0.06]
+    functions = [lambda v, s=s: min(VDD, max(0.0, 2.0 + s - 2 * v)) for s in shifts]
+    waveform = write_waveform(tmp_path / "trip.txt", [f"inv{bit}" for bit in range(4)], functions, VDD,
+                              scale="v-sweep", step=2e-3)
+    trips = measure.trip_points(waveform, VDD)
+    assert trips == pytest.approx([(2.0 + s) / 3 for s in shifts], abs=1e-3)
+
+
+def test_trip_point_missing_crossing_fails(tmp_path):
+    functions = [lambda v: VDD] * 4
+    waveform = write_waveform(tmp_path / "trip.txt", [f"inv{bit}" for bit in range(4)], functions, 1.0,
+                              scale="v-sweep", step=2e-3)
+    with pytest.raises(MeasureError, match="0 trip points"):
+        measure.trip_points(waveform, VDD)
+
+
+def sense_waveform(tmp_path, steps, levels, name="sense.txt"):
+    """Sense nodes at a constant level for each step, from its start on."""
+    _, timed = schedule(steps)
+    functions = []
+    for bit in range(4):
+        events = [(start, levels.get((step.address, bit), 1.2)) for start, step in timed]
+        functions.append(step_signal(events, 1.2))
+    return write_waveform(tmp_path / name, [f"sn{bit}" for bit in range(4)], functions,
+                          timed[-1][0] + PERIOD, step=100e-12)
+
+
+@pytest.mark.parametrize("first, second", [(0.95, 0.80), (0.80, 0.95)])
+def test_sense_margins_take_the_worst_of_each_level(tmp_path, first, second):
+    words = [0] * 64
+    words[10] = 0b0001
+    words[11] = 0b0001
+    steps = [Step(10, True), Step(11, True)]
+    levels = {(10, 0): 0.10, (11, 0): 0.25, (10, 1): first, (11, 1): second}
+    waveform = sense_waveform(tmp_path, steps, levels)
+    found = measure.sense_levels(waveform, steps, words)
+    high, low = measure.sense_margins(found, [0.6, 0.65, 0.6, 0.6])
+    assert high == pytest.approx(0.80 - 0.65, abs=1e-3)   # bit 1 against its own trip point
+    assert low == pytest.approx(0.6 - 0.25, abs=1e-3)
+
+
+def test_sense_levels_are_taken_at_six_ns(tmp_path):
+    words = [0] * 64
+    steps = [Step(2, True)]
+    _, timed = schedule(steps)
+    at = timed[1][0] + SENSE_AT
+    functions = [lambda t: 1.2 if t < at - 1e-9 else 0.9] + [lambda t: 1.2] * 3
+    waveform = write_waveform(tmp_path / "sense.txt", [f"sn{bit}" for bit in range(4)], functions,
+                              timed[-1][0] + PERIOD, step=100e-12)
+    assert measure.sense_levels(waveform, steps, words)[0][3] == pytest.approx(0.9)
+
+
+def test_margin_shift_is_the_smallest_rise():
+    normal = [(15, 0, 1, 0.05), (15, 1, 0, 1.2), (48, 1, 1, 0.02)]
+    margin = [(15, 0, 1, 0.30), (15, 1, 0, 1.2), (48, 1, 1, 0.14)]
+    assert measure.margin_shift(normal, margin) == pytest.approx(0.12)
+    assert measure.margin_shift(margin, normal) == pytest.approx(-0.25)
+    with pytest.raises(MeasureError, match="different steps"):
+        measure.margin_shift(normal, margin[:2])
+
+
+def test_cli_fails_without_waveform(tmp_path, capsys):
+    status = measure.main(["read", "tests/cases/read_order.txt", "--dir", str(tmp_path), "--vdd", "1.2"])
+    assert status == 1 and "no such waveform" in capsys.readouterr().err
