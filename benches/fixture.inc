@@ -1,7 +1,8 @@
 * supplies, pin drivers and data loads shared by the macro benches
 * The macro has its own supply so that power and standby current leave out the bench drivers.
-Vdd vdd 0 pwl(0 0 2n {vdd})
-Vbench vbench 0 pwl(0 0 2n {vdd})
+* The DC values serve the trip-point sweep after the transient.
+Vdd vdd 0 dc {vdd} pwl(0 0 2n {vdd})
+Vbench vbench 0 dc {vdd} pwl(0 0 2n {vdd})
 
 * address pins from their PWL sources
 XDA0 a0 a0_source vbench 0 sg13g2_buf_2

@@ -14,6 +14,7 @@ XS2 sn2 pre_n margin pb d2 vdd 0 rom_sense
 XS3 sn3 pre_n margin pb d3 vdd 0 rom_sense
 
 * trip-point probe, open during the transient and 1 ohm for the sweep afterwards
+* The sweep's operating point can leave the ATD latch unsettled, but only the first inverters are read.
 Vtrip trip 0 0
 RT0 sn0 trip 1e12
 RT1 sn1 trip 1e12

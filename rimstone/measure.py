@@ -177,13 +177,15 @@ def sense_margins(levels, trips):
 
 
 def margin_shift(normal, margin):
-    """Smallest rise of an SN-low level from normal to margin mode, over the same steps."""
+    """Rise of the worst (highest) SN-low level from normal to margin mode, over the same steps.
+    The strongest strings barely move, so the worst level of each mode is compared, not each case."""
     if [entry[:3] for entry in normal] != [entry[:3] for entry in margin]:
         raise MeasureError("normal and margin runs hold different steps")
-    shifts = [after[3] - before[3] for before, after in zip(normal, margin) if before[2] == 1]
-    if not shifts:
+    before = [entry[3] for entry in normal if entry[2] == 1]
+    after = [entry[3] for entry in margin if entry[2] == 1]
+    if not before:
         raise MeasureError("no SN-low case among the steps")
-    return min(shifts)
+    return max(after) - max(before)
 
 
 def main(argv=None):

@@ -45,3 +45,24 @@ def test_address_map():
     strings = string_contents(words)
     assert strings[4 * 2 + 2][5] == 1
     assert sum(map(sum, strings)) == 1
+
+
+def test_committed_code_file_is_the_qualification_pattern(tmp_path):
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    out = tmp_path / "code.hex"
+    subprocess.run([sys.executable, str(root / "rom" / "gen_qualification.py"), str(out)], check=True)
+    assert out.read_text() == (root / "rom" / "code.hex").read_text()
+
+
+def test_qualification_pattern_holds_the_four_kinds_under_every_bit():
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    strings = string_contents(read_code(root / "rom" / "code.hex"))
+    for bit in range(4):
+        ones = sorted(sum(strings[4 * bit + group]) for group in range(4))
+        assert ones[0] == 0 and ones[1] == 1 and ones[3] == 16 and 1 < ones[2] < 16

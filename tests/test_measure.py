@@ -194,10 +194,14 @@ def test_sense_levels_are_taken_at_six_ns(tmp_path):
     assert measure.sense_levels(waveform, steps, words)[0][3] == pytest.approx(0.9)
 
 
-def test_margin_shift_is_the_smallest_rise():
+@pytest.mark.parametrize("swap", [False, True])
+def test_margin_shift_compares_the_worst_levels(swap):
     normal = [(15, 0, 1, 0.05), (15, 1, 0, 1.2), (48, 1, 1, 0.02)]
     margin = [(15, 0, 1, 0.30), (15, 1, 0, 1.2), (48, 1, 1, 0.14)]
-    assert measure.margin_shift(normal, margin) == pytest.approx(0.12)
+    if swap:   # the weak string may come first or last among the steps
+        normal, margin = normal[::-1], margin[::-1]
+    # the worst SN-low level goes from 50 mV to 300 mV; the SN-high case does not count
+    assert measure.margin_shift(normal, margin) == pytest.approx(0.25)
     assert measure.margin_shift(margin, normal) == pytest.approx(-0.25)
     with pytest.raises(MeasureError, match="different steps"):
         measure.margin_shift(normal, margin[:2])

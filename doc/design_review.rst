@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification, and the
+faults found were fixed in the plan. A second reading later added three cases (S1 to S3). Each
+row gives the failing case, its severity, the fix, and the test or run that covers it. A row
+whose cover is a part not yet built says so, and that part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - CLK keeps running at 100 MHz in standby. Ungated, the self-test's flip-flops draw about
+       85 uA at ff against the 2 uA row.
+     - serious
+     - CLK reaches the self-test only through a gate opened by TEST, and standby is defined
+       with CLK running.
+     - standby bench, CLK toggling with TEST low (standby_current); read bench
+   * - R2
+     - Self-test from power-up with A at 0. With BA reset to 0 no address changes, PRE_N never
+       fires and word 0 is read from an unprecharged sense node.
+     - serious
+     - Reset holds BA at 63, so the first read follows a six-bit transition. Every bench
+       starts with a supply ramp and a six-bit warm-up transition.
+     - warm-up step of every bench (``rimstone/stimulus.py``); the selftest bench is not built
+       yet
+   * - R3
+     - Margin read at sf. A fixed pull-up sized for a 100 mV shift at fs, plus the keeper,
+       leaves almost no net pull-down near the trip point, so the bit never flips.
+     - serious
+     - The keeper is forced off while MARGIN is high, and the pull-up mirrors half the current
+       of a replica string, so it tracks the NMOS corner.
+     - read_margin bench at sf (read_margin); margin bench at fs (margin_shift)
+   * - R4
+     - CI time. Three 64-word benches at five corners at reltol=1e-4 come to 33 to 38 minutes.
+     - serious
+     - The 64-word benches run at reltol=1e-3 once a run at 1e-4 has shown the same bit
+       errors and power.
+     - tolerance comparison in ``doc/runs.rst``; CI wall time printed by ``.ci/run``
+   * - R5
+     - Access at sf, hot. The string is slowest at sf, and with Liberty gate delays the access
+       came to 5.6 ns, 0.4 ns from the limit.
+     - serious
+     - The budget has an sf column, and PRE_N ends from a replica of the decoder path.
+     - access bench at every corner (access_time, access_time_stretch)
+   * - R6
+     - Data 1 and SN high were both called '1', so a bench picking cases by data bit could test
+       the wrong side of the trip point.
+     - minor
+     - Cases are named by sense-node level. SN high is data 0, SN low is data 1.
+     - ``rimstone/measure.py`` classifies by stored bit; tests in ``tests/test_measure.py``
+   * - R7
+     - A single inverting driver after a NAND2 would select fifteen word lines.
+     - minor
+     - The word-line driver is a non-inverting two-stage buffer.
+     - read bench at typical (read_typical)
+   * - R8
+     - An A[5:4] change onto a string that was conducting dips SN before PRE_N falls, so D
+       can pulse. A[4] drives 16 gates a rail.
+     - minor
+     - The access bench holds that transition and takes the last crossing. rom_addrbuf is
+       sized for 16 mux gates.
+     - last step of ``tests/cases/worst_steps.txt`` (access_time)
+   * - R9
+     - A fixed pull-up sized for 16 cells exceeds a 32-cell string's current at sf.
+     - minor
+     - The replica string in rom_margin matches the string length.
+     - 32-cell make target, not built yet
+   * - R10
+     - The stock flow's decap fillers leak about 0.4 uA at ff.
+     - minor
+     - The self-test's flow fills with sg13g2_fill_1 and sg13g2_fill_2 only.
+     - flow and standby with the self-test netlist, not built yet
+   * - S1
+     - Standby could pass without the self-test's own leakage, because no bench holds its
+       transistors and d_cosim draws no supply current.
+     - serious
+     - The routed rom_bist netlist, with its fill cells, goes into the standby bench as the
+       kit's transistor-level cells on the measured supply.
+     - not built yet (listed in ``signoff/pending``)
+   * - S2
+     - The latch clock gate sg13g2_lgcp_1 toggles its inner clock nodes with TEST low. The
+       plan gave it 0.2 uA of the standby budget.
+     - serious
+     - Held. The gate draws 1.43 uA at ff, 1.32 V, 85 C with CLK at 100 MHz and its enable
+       low (schematic, run recorded in ``doc/clock_gate.rst``). It is replaced by an
+       sg13g2_and2_1 (0.0095 uA in the same run). RST_N must be low whenever TEST changes.
+     - standby bench (standby_current)
+   * - S3
+     - A second self-test run without a reset reports the first run's PASS, and a TEST drop in
+       mid-run can capture D before it settles.
+     - serious
+     - Every self-test run starts with RST_N low while TEST is high, and MARGIN changes only
+       then. The cocotb bench gets a second run with a planted data error.
+     - not built yet (the rule goes into the self-test's description; listed in
+       ``signoff/pending``)

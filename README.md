@@ -1,0 +1,93 @@
+# rimstone-rom
+
+rimstone-rom is a 256-bit mask-programmed NAND ROM macro (64 words of 4 bits) on IHP SG13G2 at
+1.2 V. It holds the channel and calibration tables of a 2.4 GHz transceiver's baseband. The read
+is asynchronous: an address change fires an address-transition-detection (ATD) pulse that
+precharges the four selected bitlines and sense nodes, and the word appears on D[3:0] within 6 ns.
+The array is sixteen NAND strings of sixteen sg13_lv_nmos cells, read through 4:1
+transmission-gate tree muxes by four keeper sense amplifiers. A margin-read pin shows weak
+strings to the tester.
+
+```
+ A[5:0] ---+                   +--> rom_rowdec --- WL[15:0] ----------+
+ BA[5:0] --+-> rom_addrbuf x6 -+--> rom_atd ------ PRE_N -------+     |
+ TEST -----+    (a_t, a_c)     +--> A[5:4] mux selects -------+  |     |
+                                                             v  v     v
+                               rom_core: 16 strings x 16 cells, 4 tree muxes
+                                                             | SN[3:0]
+ MARGIN --> rom_margin (replica bias) --> PB ---> rom_sense x4 --> D[3:0]
+ CLK, TEST --> sg13g2_and2_1 --> self-test clock (self-test logic not built yet)
+```
+
+## Results
+
+Every figure below is from the schematic (estimated wire loads, nothing drawn or extracted
+yet), from `signoff run signoff/rom.toml` on 2026-12-24, and gives the worst corner of tt, ss,
+ff, sf and fs unless a corner is named. `doc/runs.rst` has each corner.
+
+| Row of the specification | Limit | Result | Worst at |
+|---|---|---|---|
+| Access time, address to data | at most 6 ns | 3.89 ns, met | ss |
+| Access time, stretch goal | at most 4 ns | 3.89 ns, met on the schematic | ss |
+| 64 words at 100 MHz, normal mode | 0 bit errors | 0, met | every corner |
+| 64 words at 100 MHz, margin mode | 0 bit errors | 0, met | every corner |
+| SN-high level above trip point at 6 ns, mismatch | at least 150 mV | 355.7 mV, met | sf |
+| SN-low level below trip point at 6 ns, mismatch | at least 150 mV | 523.4 mV, met | fs |
+| Margin-mode rise of the worst SN-low level | at least 100 mV | 139.2 mV, met | fs |
+| Average supply power, 100 MHz random addresses | at most 0.6 mW at tt | 0.135 mW, met | tt |
+| Standby current | at most 2 uA at ff | 1.06 uA, without the self-test logic | ff |
+| Model against transistors | within 15% | not built yet | |
+| Self-test on the transistor-level macro | 0 failures | not built yet | |
+
+Area is reported once the core is drawn. The self-test logic, the model, the drawn core and
+the planted faults are not built yet, and `signoff/pending` lists them.
+
+## Using the macro
+
+| Port | Direction | Function |
+|---|---|---|
+| A[5:0] | input | Word address. A[3:0] picks the word line, A[5:4] the string of each group of four. |
+| D[3:0] | output | Read data, valid 6 ns after an address change. |
+| MARGIN | input | Margin read. High turns the keepers off and adds a ratioed pull-up to every sense node. |
+| TEST | input | High selects the self-test address BA and opens the self-test clock. |
+| BA[5:0] | input | Self-test address. Until the self-test logic lands it is a pin, held low by the benches. |
+| CLK, RST_N | input | Self-test clock (100 MHz) and reset. RST_N must be low whenever TEST changes. |
+| VDD, VSS | supply | 1.2 V core supply (1.08 to 1.32 V). |
+
+After power-up the sense nodes hold no data until the first address change fires PRE_N.
+
+The code file `rom/code.hex` holds 64 lines of one hex digit, word 0 first. The committed file is
+the qualification pattern, written by `rom/gen_qualification.py` (the format has no room for a
+title line). It puts four kinds of string under every data bit: one stored 1 among fifteen stored
+0s, sixteen 0s, sixteen 1s and a mixed string. To build a product ROM, replace `rom/code.hex`
+and run `make core`, which types out `cells/rom_core.spice` again. The worst-case steps in
+`tests/cases/worst_steps.txt` are chosen for the qualification pattern and must be chosen again
+for another code file.
+
+## Set-up and commands
+
+The machine needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3.11 and
+`signoff`, the project's sign-off command. signoff judges every figure of the specification on
+the project's own benches, and only its verdict SIGNOFF PASS is signed off. `.ci/run` installs the
+Python packages of `requirements.txt` and runs `make check`.
+
+| Command | What it does |
+|---|---|
+| `make read` | Builds the array from the code file and reads all 64 words at typical, printing each word and the bit errors. |
+| `make check` | What CI runs: build, the tests, then `signoff run` on every configuration in `signoff/`. |
+| `signoff sim signoff/rom.toml BENCH --corner tt` | One bench at one corner, while designing. |
+
+Open items, every row not yet met and every part not yet built, are listed in
+`signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `rom/` | The code file and the writer of the qualification pattern. |
+| `cells/` | One subcircuit a file. `rom_core.spice` is typed out by `cells/gen_rom_core.py` from the code file, and the regular periphery cells (`rom_addrbuf`, `rom_rowdec`, `rom_atd`) by `cells/gen_periphery.py`. The others are hand-written. |
+| `benches/` | ngspice decks and their shared fixture. |
+| `rimstone/` | Code-file reader, stimulus writer and the waveform measures of the benches. |
+| `signoff/` | `rom.toml`, the locked `rom.limits.toml` and `pending`. |
+| `tests/` | pytest tests; `tests/cases/` holds the benches' address sequences. |
+| `doc/` | Design review, design notes and recorded runs. |
