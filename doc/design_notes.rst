@@ -37,6 +37,18 @@ The trip-point measure first looked for ``v(inv0)``, while the deck writes the v
 ``inv0`` to ``inv3``. Its own test with a known transfer curve caught this before any bench
 ran.
 
+Margin shift taken from the strongest string
+---------------------------------------------
+
+The margin measure first took the smallest rise over every SN-low case. A string of sixteen
+stored 1s ties its bitline straight to VSS, so its sense node moves only by the pull-up current
+times the resistance of two transmission gates, about 10 mV. The first whole run therefore
+reported 9.6 to 18.5 mV at the five corners against a limit of 100 mV. The row is about the worst
+SN-low level, the one closest to the trip point, which belongs to the weakest string (one stored
+1 among fifteen transistors). The measure now compares the highest SN-low level of the margin
+pass with the highest of the normal pass, and the same run's waveforms gave 139.2 mV at fs and
+more elsewhere.
+
 Latch clock gate in standby
 ---------------------------
 

@@ -1,12 +1,12 @@
 Recorded runs
 =============
 
-Every figure here is from the schematic: the hand-written cells, the generated core and the
-periphery with estimated wire loads, simulated in ngspice 45 with the kit's models. Nothing is
-drawn or extracted yet. The sign-off figures come from ``signoff run signoff/rom.toml`` on
-2026-12-24 (the whole configuration, 5 corners, 10 mismatch samples on the sense row). The
-margin shifts were measured again from that run's waveforms after the measure was corrected
-(see ``doc/design_notes.rst``), and CI's run repeats them.
+Every figure here is from the schematic: the hand-written and generated cells with estimated
+wire loads, simulated in ngspice 45 with the kit's models. Nothing is
+drawn or extracted yet. The sign-off figures come from ``.ci/run`` in a clean clone on 2026-12-24, which ran
+``signoff run signoff/rom.toml`` whole (5 corners, 10 mismatch samples on the sense row) and
+ended SIGNOFF OPEN after 1299 s. An earlier run in the work tree gave the same figures except
+the margin shift, whose measure was corrected in between (see ``doc/design_notes.rst``).
 
 Sign-off figures
 ----------------
@@ -98,6 +98,10 @@ maximum step:
 The power moved by 0.05%, well inside the 2% that the plan asked for, so the 64-word benches
 run at 1e-3. The timing benches (access, sense, margin, standby) run at 1e-4.
 
+The access bench was checked once against a finer step at tt: with a 10 ps maximum step (and
+5 ps print step) it gave 2.3767 ns against 2.3785 ns at the bench's 50 ps, a difference of
+0.08%. The finer run took 189 s of CPU against 94 s.
+
 Access at ss and sf (review R5)
 -------------------------------
 
@@ -145,5 +149,5 @@ which equals the CPU time of a single-thread run here):
      - 170 ns
      - 40 s
 
-The whole ``signoff run`` took 20 minutes of wall time on 8 cores (150 minutes of CPU), most of
-it in the 50 sense runs and the slow-corner reads.
+The whole ``signoff run`` in the work tree took 20 minutes of wall time on 8 cores (150 minutes
+of CPU), most of it in the 50 sense runs and the slow-corner reads.

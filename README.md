@@ -22,7 +22,7 @@ strings to the tester.
 ## Results
 
 Every figure below is from the schematic (estimated wire loads, nothing drawn or extracted
-yet), from `signoff run signoff/rom.toml` on 2026-12-24, and gives the worst corner of tt, ss,
+yet), from `signoff run signoff/rom.toml` in `.ci/run` on a clean clone on 2026-12-24, and gives the worst corner of tt, ss,
 ff, sf and fs unless a corner is named. `doc/runs.rst` has each corner.
 
 | Row of the specification | Limit | Result | Worst at |
