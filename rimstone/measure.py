@@ -7,7 +7,7 @@ from bisect import bisect_left
 from pathlib import Path
 
 from rimstone.codefile import BITS, CodeFileError, read_code
-from rimstone.stimulus import PERIOD, SAMPLE, SENSE_AT, SequenceError, margin_offset, read_steps, schedule
+from rimstone.stimulus import ADDRESS_BITS, PERIOD, SAMPLE, SENSE_AT, SequenceError, margin_offset, read_steps, schedule
 
 LOW_BAND = 0.3   # a data output between these shares of the supply is neither 0 nor 1
 HIGH_BAND = 0.7
@@ -113,7 +113,7 @@ def access_times(waveform, steps, words, vdd):
     previous = initial
     times = []
     for start, step in timed:
-        changed = [bit for bit in range(6) if (step.address ^ previous) >> bit & 1]
+        changed = [bit for bit in range(ADDRESS_BITS) if (step.address ^ previous) >> bit & 1]
         previous = step.address
         if not step.measured:
             continue
@@ -155,8 +155,8 @@ def trip_points(waveform, vdd):
 
 
 def sense_levels(waveform, steps, words, offset=0.0):
-    """Sense-node level of every bit of every measured step, 6 ns after its address change:
-    (address, bit, stored bit, level)."""
+    """Sense-node level of every bit of every measured step, 6 ns after its address source starts to
+    move, which is a little before the pin crosses half supply: (address, bit, stored bit, level)."""
     levels = []
     _, timed = schedule(steps)
     for start, step in timed:
