@@ -32,7 +32,8 @@ build/stimulus/standby.inc: tests/cases/standby_steps.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus $< $@
 
 read: core build
-	signoff sim signoff/rom.toml read --corner tt
+	signoff sim signoff/rom.toml read --corner tt --out build/read
+	@cat build/read/spec/read/tt/post.log
 
 test:
 	$(PYTHON) -m pytest -q tests
