@@ -64,10 +64,7 @@ SIZES = dict(
     xnor_n=1.5, xnor_p=2.0,
     nand3_n=2.0, nand3_p=1.2,
     nor3_n=2.5, nor3_p=6.0, hold_n=0.6, hold_p=0.5,
-    nor2_n=0.5, nor2_p=1.2,
     latch_out_n=1.0, latch_out_p=1.6,
-    pre_drv_n=2.0, pre_drv_p=4.0,
-    trip_n=0.6, trip_p=0.6,
     predecode_wire_um=30,
 )
 
@@ -87,11 +84,8 @@ def addrbuf():
     lines += inv("true", "AT", "address_n", SIZES["out_n"], SIZES["out_p"], "sixteen mux gates", "sixteen mux gates")
     lines.append("")
     lines.append("* complement output")
-    if SIZES.get("single_complement"):
-        lines += inv("complement", "AC", "address", SIZES["comp_n"], SIZES["comp_p"], "sixteen mux gates", "sixteen mux gates")
-    else:
-        lines += inv("middle", "address_buffered", "address_n", SIZES["mid_n"], SIZES["mid_p"], "early AC fall", "early AC fall")
-        lines += inv("complement", "AC", "address_buffered", SIZES["out_n"], SIZES["out_p"], "sixteen mux gates", "sixteen mux gates")
+    lines += inv("middle", "address_buffered", "address_n", SIZES["mid_n"], SIZES["mid_p"], "early AC fall", "early AC fall")
+    lines += inv("complement", "AC", "address_buffered", SIZES["out_n"], SIZES["out_p"], "sixteen mux gates", "sixteen mux gates")
     return lines
 
 def rowdec():
