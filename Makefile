@@ -13,7 +13,7 @@ all: build
 build: build/cells/rom_core.spice $(STIMULUS)
 
 build/cells/rom_core.spice: $(CODE) cells/gen_rom_core.py rimstone/codefile.py
-	$(PYTHON) cells/gen_rom_core.py --code $(CODE) --out $@
+	$(PYTHON) cells/gen_rom_core.py --no-wire-loads --code $(CODE) --out $@
 
 # copy the array of a new code file over the committed one
 core: build/cells/rom_core.spice

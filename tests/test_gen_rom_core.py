@@ -49,7 +49,7 @@ def test_mux_selects_by_a4_then_a5():
 
 
 def test_committed_netlist_matches_code_file():
-    built = gen_rom_core.netlist(read_code(ROOT / "rom" / "code.hex"), "rom/code.hex")
+    built = gen_rom_core.netlist(read_code(ROOT / "rom" / "code.hex"), "rom/code.hex", wire_loads=False)
     assert (ROOT / "cells" / "rom_core.spice").read_text() == built
 
 
