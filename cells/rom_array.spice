@@ -2,10 +2,10 @@
 .subckt rom_array A0 A1 A2 A3 A4 A5 BA0 BA1 BA2 BA3 BA4 BA5 TEST MARGIN PRE_N PB SN0 SN1 SN2 SN3 VDD VSS
 
 * address buffers
-XB0 A0 BA0 TEST A0T A0C VDD VSS rom_addrbuf
-XB1 A1 BA1 TEST A1T A1C VDD VSS rom_addrbuf
-XB2 A2 BA2 TEST A2T A2C VDD VSS rom_addrbuf
-XB3 A3 BA3 TEST A3T A3C VDD VSS rom_addrbuf
+XB0 A0 BA0 TEST A0T A0C VDD VSS rom_addrbuf_row
+XB1 A1 BA1 TEST A1T A1C VDD VSS rom_addrbuf_row
+XB2 A2 BA2 TEST A2T A2C VDD VSS rom_addrbuf_row
+XB3 A3 BA3 TEST A3T A3C VDD VSS rom_addrbuf_row
 XB4 A4 BA4 TEST A4T A4C VDD VSS rom_addrbuf
 XB5 A5 BA5 TEST A5T A5C VDD VSS rom_addrbuf
 

@@ -1,4 +1,4 @@
-"""Measures of the read, access, sense and margin benches, taken from their wrdata files."""
+"""Measures of the read, access, sense, margin and glitch benches, taken from their wrdata files."""
 
 import argparse
 import os
@@ -7,10 +7,12 @@ from bisect import bisect_left
 from pathlib import Path
 
 from rimstone.codefile import BITS, CodeFileError, read_code
-from rimstone.stimulus import ADDRESS_BITS, PERIOD, SAMPLE, SENSE_AT, SequenceError, margin_offset, read_steps, schedule
+from rimstone.stimulus import (ADDRESS_BITS, PERIOD, SAMPLE, SENSE_AT, SequenceError, glitch_schedule, margin_offset,
+                               read_glitch_cases, read_steps, schedule)
 
 LOW_BAND = 0.3   # a data output between these shares of the supply is neither 0 nor 1
 HIGH_BAND = 0.7
+GLITCH_READ_AT = 6e-9   # after the last address edge at the pins
 
 
 class MeasureError(ValueError):
@@ -188,9 +190,45 @@ def margin_shift(normal, margin):
     return max(after) - max(before)
 
 
+def wrong_bits(waveform, time, word, vdd):
+    bits = data_bits(waveform, time, vdd)
+    shown = "".join("x" if bit is None else str(bit) for bit in reversed(bits))
+    return {index for index, bit in enumerate(bits) if bit is None or bit != (word >> index) & 1}, shown
+
+
+def glitch_errors(waveform, cases, words, vdd):
+    """Bit errors of a glitch bench. Each settled address is read at the end of its cycle. Each
+    case is read 6 ns after its last address edge at the pins and again at the end of its cycle,
+    and a bit wrong at either counts once. Every edge of the case must reach the pins."""
+    half = vdd / 2
+    _, steps, slots = glitch_schedule(cases)
+    errors, report = 0, []
+    for (settle, address), (start, case) in zip(steps[1:], slots):
+        wrong, shown = wrong_bits(waveform, settle + SAMPLE, words[address], vdd)
+        errors += len(wrong)
+        report.append((f"settled at {address:2d}", words[address], shown, len(wrong)))
+
+        edges = case.edges(start)
+        pins = []
+        for bit in range(ADDRESS_BITS):
+            found = waveform.crossings(f"v(a{bit})", half, start, start + PERIOD)
+            expected = sum(1 for _, moved, _ in edges if moved == bit)
+            if len(found) != expected:
+                raise MeasureError(f"{case.kind} from {case.settled}: A{bit} crossed half supply {len(found)} times, "
+                                   f"{expected} expected")
+            pins += found
+        last = max(pins)
+        word = words[case.expected]
+        early, shown_early = wrong_bits(waveform, last + GLITCH_READ_AT, word, vdd)
+        late, shown_late = wrong_bits(waveform, start + SAMPLE, word, vdd)
+        errors += len(early | late)
+        report.append((f"{case.kind} from {case.settled:2d}", word, f"{shown_early} then {shown_late}", len(early | late)))
+    return errors, report
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["read", "access", "sense", "margin"])
+    parser.add_argument("bench", choices=["read", "access", "sense", "margin", "glitch"])
     parser.add_argument("case_file")
     parser.add_argument("--code", default="rom/code.hex")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -201,8 +239,15 @@ def main(argv=None):
         if args.vdd is None:
             raise MeasureError("no supply given (--vdd or SIGNOFF_VDD)")
         words = read_code(args.code)
-        steps = read_steps(args.case_file)
         folder = Path(args.dir)
+        if args.bench == "glitch":
+            errors, report = glitch_errors(Waveform(folder / "glitch.txt"), read_glitch_cases(args.case_file),
+                                           words, args.vdd)
+            for what, expected, shown, wrong in report:
+                print(f"{what}: expected {expected:04b} read {shown}" + (" <" if wrong else ""))
+            print(f"bit_errors = {errors}")
+            return 0
+        steps = read_steps(args.case_file)
 
         if args.bench == "read":
             errors, report = read_errors(Waveform(folder / "read.txt"), steps, words, args.vdd)

@@ -113,20 +113,144 @@ def include_text(case_file, steps, margin_pass=False):
     return "\n".join(lines) + "\n"
 
 
+@dataclass(frozen=True)
+class GlitchCase:
+    """One glitch case from a settled address. For a skew, bit i of the changing bits moves i x
+    spread late. For a pulse, one bit goes out and comes back after the width."""
+    kind: str
+    settled: int
+    target: int
+    bit: int = 0
+    time: float = 0.0
+    note: str = ""
+
+    @property
+    def expected(self):
+        return self.target if self.kind == "skew" else self.settled
+
+    def edges(self, start):
+        """(time, bit, new level) of every address edge of the case, from its slot start."""
+        if self.kind == "skew":
+            changed = [bit for bit in range(ADDRESS_BITS) if (self.settled ^ self.target) >> bit & 1]
+            return [(start + index * self.time, bit, (self.target >> bit) & 1) for index, bit in enumerate(changed)]
+        level = (self.settled >> self.bit) & 1
+        return [(start, self.bit, 1 - level), (start + self.time, self.bit, level)]
+
+
+def _glitch_field(path, number, text, low, high, what):
+    try:
+        value = int(text, 0)
+    except ValueError:
+        raise SequenceError(f"{path}:{number}: {text!r} is no {what}") from None
+    if not low <= value <= high:
+        raise SequenceError(f"{path}:{number}: {what} {value} is outside {low} to {high}")
+    return value
+
+
+def read_glitch_cases(path):
+    """Cases of a glitch file, a line each: 'skew FROM TO SPREAD_NS' or 'pulse ADDRESS BIT WIDTH_NS'."""
+    path = Path(path)
+    try:
+        lines = path.read_text(encoding="ascii").splitlines()
+    except FileNotFoundError:
+        raise SequenceError(f"{path}: no such case file") from None
+
+    cases = []
+    for number, line in enumerate(lines, start=1):
+        body, _, note = line.partition("#")
+        fields = body.split()
+        if not fields:
+            continue
+        if len(fields) != 4 or fields[0] not in ("skew", "pulse"):
+            raise SequenceError(f"{path}:{number}: expected 'skew FROM TO SPREAD' or 'pulse ADDRESS BIT WIDTH', found {line!r}")
+        kind = fields[0]
+        settled = _glitch_field(path, number, fields[1], 0, 2 ** ADDRESS_BITS - 1, "address")
+        try:
+            time = float(fields[3]) * 1e-9
+        except ValueError:
+            raise SequenceError(f"{path}:{number}: {fields[3]!r} is no time in ns") from None
+        if kind == "skew":
+            target = _glitch_field(path, number, fields[2], 0, 2 ** ADDRESS_BITS - 1, "address")
+            if target == settled:
+                raise SequenceError(f"{path}:{number}: the skew changes no address bit")
+            case = GlitchCase(kind, settled, target, time=time, note=note.strip())
+            if time < 0 or time * (len(case.edges(0)) - 1) > PERIOD / 4:
+                raise SequenceError(f"{path}:{number}: spread {fields[3]} ns puts the last edge outside 0 to "
+                                    f"{PERIOD / 4 * 1e9:g} ns")
+        else:
+            bit = _glitch_field(path, number, fields[2], 0, ADDRESS_BITS - 1, "bit")
+            if not EDGE <= time <= PERIOD / 4:
+                raise SequenceError(f"{path}:{number}: width {fields[3]} ns is outside {EDGE * 1e9:g} to {PERIOD / 4 * 1e9:g} ns")
+            case = GlitchCase(kind, settled, settled ^ (1 << bit), bit, time, note.strip())
+        cases.append(case)
+
+    if not cases:
+        raise SequenceError(f"{path}: no glitch case")
+    return cases
+
+
+def glitch_schedule(cases):
+    """Each case gets two cycles: a plain step to its settled address, then its edges. A warm-up
+    step that flips all six bits leads, as in schedule(). Returns the power-up address, the plain
+    steps as (time, address) and the cases as (slot start, case)."""
+    first = cases[0].settled
+    steps = [(START, first ^ (2 ** ADDRESS_BITS - 1))]
+    slots = []
+    for index, case in enumerate(cases):
+        settle = START + PERIOD * (2 * index + 1)
+        steps.append((settle, case.settled))
+        slots.append((settle + PERIOD, case))
+    return first, steps, slots
+
+
+def glitch_stop_time(cases):
+    return START + PERIOD * (2 * len(cases) + 1)
+
+
+def glitch_pwl_lines(cases):
+    """The PWL sources of a glitch bench, named as in pwl_lines()."""
+    initial, steps, slots = glitch_schedule(cases)
+    edges = [(time, bit, (address >> bit) & 1) for time, address in steps for bit in range(ADDRESS_BITS)]
+    for start, case in slots:
+        edges += case.edges(start)
+    lines = []
+    for bit in range(ADDRESS_BITS):
+        level = (initial >> bit) & 1
+        points = [f"0 {{{level}*vdd}}"]
+        for time, _, new in sorted(edge for edge in edges if edge[1] == bit):
+            if new != level:
+                points.append(f"{time * 1e9:.4f}n {{{level}*vdd}}")
+                points.append(f"{(time + EDGE) * 1e9:.4f}n {{{new}*vdd}}")
+                level = new
+        lines.append(f"VA{bit} a{bit}_source 0 pwl({' '.join(points)})")
+    return lines
+
+
+def glitch_include_text(case_file, cases):
+    lines = [f"* generated by rimstone/stimulus.py from {case_file}; edit the case file, not this include"]
+    lines += glitch_pwl_lines(cases)
+    lines += [f".csparam window_stop={glitch_stop_time(cases):.4g}"]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the address sources of a bench from its case file.")
     parser.add_argument("case_file")
     parser.add_argument("out")
     parser.add_argument("--margin-pass", action="store_true", help="play the steps again with MARGIN high")
+    parser.add_argument("--glitch", action="store_true", help="the case file holds glitch cases")
     args = parser.parse_args(argv)
     try:
-        steps = read_steps(args.case_file)
+        if args.glitch:
+            text = glitch_include_text(args.case_file, read_glitch_cases(args.case_file))
+        else:
+            text = include_text(args.case_file, read_steps(args.case_file), args.margin_pass)
     except SequenceError as error:
         print(f"stimulus: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(include_text(args.case_file, steps, args.margin_pass), encoding="ascii")
+    out.write_text(text, encoding="ascii")
     return 0
 
 

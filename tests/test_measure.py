@@ -2,7 +2,7 @@ import pytest
 
 from rimstone import measure
 from rimstone.measure import MeasureError, Waveform
-from rimstone.stimulus import PERIOD, SAMPLE, SENSE_AT, Step, schedule
+from rimstone.stimulus import PERIOD, SAMPLE, SENSE_AT, Step, glitch_schedule, read_glitch_cases, schedule
 
 VDD = 1.2
 STEP = 10e-12
@@ -210,3 +210,88 @@ def test_margin_shift_compares_the_worst_levels(swap):
 def test_cli_fails_without_waveform(tmp_path, capsys):
     status = measure.main(["read", "tests/cases/read_order.txt", "--dir", str(tmp_path), "--vdd", "1.2"])
     assert status == 1 and "no such waveform" in capsys.readouterr().err
+
+
+GLITCH_CASES = "skew 15 48 0.2\npulse 14 0 0.2\n"
+
+
+def glitch_waveform(tmp_path, words, settle_after, flips=(), late_flip=None, drop_pulse=False, stray_bit=None):
+    """Address pins that follow the glitch schedule 30 ps after the sources, and D outputs that take
+    each expected word a delay after the first edge of its cycle (the glitch word never shows)."""
+    cases_path = tmp_path / "glitch_steps.txt"
+    cases_path.write_text(GLITCH_CASES)
+    cases = read_glitch_cases(cases_path)
+    initial, steps, slots = glitch_schedule(cases)
+    address_events = {bit: [] for bit in range(6)}
+    for time, address in steps:
+        for bit in range(6):
+            address_events[bit].append((time + 30e-12, ((address >> bit) & 1) * VDD))
+    for start, case in slots:
+        for time, bit, level in case.edges(start):
+            if not (drop_pulse and case.kind == "pulse"):
+                address_events[bit].append((time + 30e-12, level * VDD))
+        if stray_bit is not None and case.kind == "pulse":
+            level = (case.settled >> stray_bit) & 1
+            address_events[stray_bit] += [(start + 1e-9, (1 - level) * VDD), (start + 1.3e-9, level * VDD)]
+    functions = [step_signal(sorted(address_events[bit]), ((initial >> bit) & 1) * VDD) for bit in range(6)]
+    reads = [(time, address, False) for time, address in steps] + [(start, case.expected, True) for start, case in slots]
+    for bit in range(4):
+        events = []
+        for start, address, is_case in sorted(reads):
+            value = (words[address] >> bit) & 1
+            if (address, bit) in flips:
+                value ^= 1
+            events.append((start + settle_after, value * VDD))
+            if is_case and late_flip == (address, bit):
+                events.append((start + 8.5e-9, (1 - value) * VDD))
+        functions.append(step_signal(events, ((words[initial] >> bit) & 1) * VDD))
+    names = [f"v(a{bit})" for bit in range(6)] + [f"v(d{bit})" for bit in range(4)]
+    stop = slots[-1][0] + PERIOD
+    return cases, write_waveform(tmp_path / "glitch.txt", names, functions, stop, step=50e-12)
+
+
+GLITCH_WORDS = [(address * 5 + 3) % 16 for address in range(64)]
+
+
+def test_glitch_reads_clean_and_counts_one_wrong_bit(tmp_path):
+    cases, clean = glitch_waveform(tmp_path, GLITCH_WORDS, 2e-9)
+    errors, report = measure.glitch_errors(clean, cases, GLITCH_WORDS, VDD)
+    assert errors == 0 and len(report) == 4
+    cases, one = glitch_waveform(tmp_path, GLITCH_WORDS, 2e-9, flips={(48, 2)})
+    errors, report = measure.glitch_errors(one, cases, GLITCH_WORDS, VDD)
+    assert errors == 1 and [entry[3] for entry in report] == [0, 1, 0, 0]
+
+
+def test_glitch_reads_six_ns_after_the_last_edge(tmp_path):
+    # the skew's last edge is 1 ns after its first, so data right by 6.5 ns after the first edge pass
+    cases, waveform = glitch_waveform(tmp_path, GLITCH_WORDS, 6.5e-9)
+    skew_errors = measure.glitch_errors(waveform, cases, GLITCH_WORDS, VDD)[1][1][3]
+    assert skew_errors == 0
+    cases, waveform = glitch_waveform(tmp_path, GLITCH_WORDS, 7.3e-9)
+    skew_errors = measure.glitch_errors(waveform, cases, GLITCH_WORDS, VDD)[1][1][3]
+    assert skew_errors > 0
+
+
+def test_glitch_counts_a_bit_lost_after_the_first_read(tmp_path):
+    cases, waveform = glitch_waveform(tmp_path, GLITCH_WORDS, 2e-9, late_flip=(14, 1))
+    errors, report = measure.glitch_errors(waveform, cases, GLITCH_WORDS, VDD)
+    assert errors == 1 and report[3][3] == 1
+
+
+def test_glitch_fails_without_the_pulse_or_the_file(tmp_path):
+    cases, waveform = glitch_waveform(tmp_path, GLITCH_WORDS, 2e-9, drop_pulse=True)
+    with pytest.raises(MeasureError, match="A0 crossed half supply 0 times, 2 expected"):
+        measure.glitch_errors(waveform, cases, GLITCH_WORDS, VDD)
+    cases, waveform = glitch_waveform(tmp_path, GLITCH_WORDS, 2e-9, stray_bit=3)
+    with pytest.raises(MeasureError, match="A3 crossed half supply 2 times, 0 expected"):
+        measure.glitch_errors(waveform, cases, GLITCH_WORDS, VDD)
+    with pytest.raises(MeasureError, match="no such waveform"):
+        Waveform(tmp_path / "none.txt")
+    garbled = tmp_path / "garbled"
+    garbled.mkdir()
+    (garbled / "glitch.txt").write_text("time v(a0)\n0 0\n1e-9 0.5 0.2\n")
+    code = tmp_path / "code.hex"
+    code.write_text("".join(f"{word:X}\n" for word in GLITCH_WORDS))
+    arguments = ["glitch", str(tmp_path / "glitch_steps.txt"), "--code", str(code), "--vdd", "1.2"]
+    assert measure.main(arguments + ["--dir", str(garbled)]) == 1
+    assert measure.main(arguments + ["--dir", str(tmp_path / "nowhere")]) == 1

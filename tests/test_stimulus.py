@@ -61,3 +61,48 @@ def test_margin_pass_repeats_steps_after_idle_cycles():
 def test_committed_read_order_is_a_permutation():
     addresses = [step.address for step in read_steps(ROOT / "tests" / "cases" / "read_order.txt")]
     assert sorted(addresses) == list(range(64))
+
+
+def test_glitch_cases_and_their_edges(tmp_path):
+    path = tmp_path / "glitch.txt"
+    path.write_text("# cases\nskew 15 48 0.2   # all six bits\npulse 14 0 0.5\n")
+    skew, pulse = stimulus.read_glitch_cases(path)
+    assert (skew.kind, skew.settled, skew.target, skew.expected) == ("skew", 15, 48, 48)
+    assert (pulse.settled, pulse.target, pulse.expected) == (14, 15, 14)
+    edges = [(round(t * 1e10), bit, level) for t, bit, level in skew.edges(0)]
+    assert edges == [(0, 0, 0), (2, 1, 0), (4, 2, 0), (6, 3, 0), (8, 4, 1), (10, 5, 1)]
+    assert [(round(t * 1e10), bit, level) for t, bit, level in pulse.edges(1e-9)] == [(10, 0, 1), (15, 0, 0)]
+
+
+def test_glitch_pulse_goes_out_and_back_after_its_settle_step(tmp_path):
+    path = tmp_path / "glitch.txt"
+    path.write_text("pulse 14 0 0.2\n")
+    cases = stimulus.read_glitch_cases(path)
+    initial, steps, slots = stimulus.glitch_schedule(cases)
+    assert initial == 14 and [(round(t * 1e9), a) for t, a in steps] == [(10, 49), (20, 14)]
+    assert round(slots[0][0] * 1e9) == 30
+    bit0 = stimulus.glitch_pwl_lines(cases)[0]
+    assert bit0.endswith("30.0000n {0*vdd} 30.1000n {1*vdd} 30.2000n {1*vdd} 30.3000n {0*vdd})")
+    assert "window_stop=4e-08" in stimulus.glitch_include_text("x", cases)
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [("skew 15 15 0.2\n", ":1: the skew changes no address bit"), ("pulse 14 6 0.2\n", ":1: bit 6 is outside"),
+     ("pulse 14 0 0.05\n", ":1: width 0.05 ns"), ("skew 0 63 1\n", ":1: spread 1 ns puts the last edge"),
+     ("skew 1 0 -0.1\n", ":1: spread -0.1 ns"), ("pulse 14 0\n", ":1: expected 'skew"), ("jump 1 2 3\n", ":1: expected 'skew"),
+     ("pulse 14 0 short\n", "'short' is no time"), ("# none\n", "no glitch case")],
+)
+def test_bad_glitch_cases(tmp_path, text, message):
+    path = tmp_path / "glitch.txt"
+    path.write_text(text)
+    with pytest.raises(SequenceError, match=re.escape(message)):
+        stimulus.read_glitch_cases(path)
+
+
+def test_committed_glitch_cases_flip_bits_both_ways():
+    from rimstone.codefile import read_code
+    words = read_code(ROOT / "rom" / "code.hex")
+    for case in stimulus.read_glitch_cases(ROOT / "tests" / "cases" / "glitch_steps.txt"):
+        before, after = words[case.settled], words[case.target]
+        assert before & ~after and after & ~before, case

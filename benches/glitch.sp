@@ -1,0 +1,19 @@
+rimstone-rom read after address skew and short address pulses
+.include $ROOT/cells/rimstone_rom.spice
+.include $ROOT/cells/rom_array.spice
+.include $ROOT/build/stimulus/glitch.inc
+.include $ROOT/benches/fixture.inc
+.csparam supply={vdd}
+Vmargin margin_source 0 0
+Vclk clk_source 0 0
+XDUT a0 a1 a2 a3 a4 a5 ba0 ba1 ba2 ba3 ba4 ba5 test margin clk rst_n d0 d1 d2 d3 vdd 0 rimstone_rom
+.options reltol=1e-4 method=gear
+.control
+set num_threads=1
+save v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(d0) v(d1) v(d2) v(d3)
+tran 10p $&window_stop 0 50p
+set wr_singlescale
+set wr_vecnames
+wrdata glitch.txt v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(d0) v(d1) v(d2) v(d3)
+.endc
+.end
