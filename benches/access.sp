@@ -1,6 +1,12 @@
 rimstone-rom access time over the worst-case steps
 .include $ROOT/cells/rimstone_rom.spice
 .include $ROOT/cells/rom_array.spice
+.include $ROOT/cells/rom_addrbuf.spice
+.include $ROOT/cells/rom_addrbuf_row.spice
+.include $ROOT/cells/rom_rowdec.spice
+.include $ROOT/cells/rom_atd.spice
+.include $ROOT/cells/rom_margin.spice
+.include $ROOT/cells/rom_sense.spice
 .include $ROOT/build/stimulus/worst.inc
 .include $ROOT/benches/fixture.inc
 .csparam supply={vdd}
