@@ -12,8 +12,13 @@ class CodeFileError(ValueError):
     """A code file that can't be used, with its file and line in the message."""
 
 
-def read_code(path):
-    """Return the 64 words of a code file, word 0 first."""
+def words_for(cells):
+    """Words of a core whose strings hold this many cells."""
+    return STRINGS * cells // BITS
+
+
+def read_code(path, words_expected=WORDS):
+    """Return the words of a code file (64 for the 16-cell core), word 0 first."""
     path = Path(path)
     try:
         text = path.read_text(encoding="ascii")
@@ -24,36 +29,38 @@ def read_code(path):
 
     lines = text.splitlines()
     if not lines:
-        raise CodeFileError(f"{path}:1: empty code file, {WORDS} words expected")
+        raise CodeFileError(f"{path}:1: empty code file, {words_expected} words expected")
 
     words = []
     for number, line in enumerate(lines, start=1):
         digit = line.strip()
         if len(digit) != 1 or digit.lower() not in "0123456789abcdef":
             raise CodeFileError(f"{path}:{number}: expected one hex digit, found {line!r}")
-        if len(words) == WORDS:
-            raise CodeFileError(f"{path}:{number}: extra line, only {WORDS} words fit the macro")
+        if len(words) == words_expected:
+            raise CodeFileError(f"{path}:{number}: extra line, only {words_expected} words fit the macro")
         words.append(int(digit, 16))
 
-    if len(words) < WORDS:
-        raise CodeFileError(f"{path}:{len(lines)}: file ends after {len(words)} words, {WORDS} expected")
+    if len(words) < words_expected:
+        raise CodeFileError(f"{path}:{len(lines)}: file ends after {len(words)} words, {words_expected} expected")
     return words
 
 
-def string_of(bit, address):
-    """Index of the string that holds a bit of a word (4b + A[5:4])."""
-    return BITS * bit + (address >> 4)
+def string_of(bit, address, cells=CELLS):
+    """Index of the string that holds a bit of a word (4b + A[5:4] with 16 cells)."""
+    return BITS * bit + address // cells
 
 
-def cell_of(address):
-    """Cell position of a word within its strings (A[3:0], WL0 next to the bitline)."""
-    return address & 0xF
+def cell_of(address, cells=CELLS):
+    """Cell position of a word within its strings (A[3:0] with 16 cells, WL0 next to the bitline)."""
+    return address % cells
 
 
-def string_contents(words):
+def string_contents(words, cells=CELLS):
     """Stored bits of every string, cell 0 first, as a list of 16 lists."""
-    strings = [[0] * CELLS for _ in range(STRINGS)]
+    if len(words) != words_for(cells):
+        raise CodeFileError(f"{len(words)} words don't fill 16 strings of {cells} cells")
+    strings = [[0] * cells for _ in range(STRINGS)]
     for address, word in enumerate(words):
         for bit in range(BITS):
-            strings[string_of(bit, address)][cell_of(address)] = (word >> bit) & 1
+            strings[string_of(bit, address, cells)][cell_of(address, cells)] = (word >> bit) & 1
     return strings

@@ -1,6 +1,6 @@
 import pytest
 
-from rimstone.codefile import CodeFileError, read_code, string_contents, string_of
+from rimstone.codefile import CodeFileError, read_code, string_contents, string_of, words_for
 
 
 def write(tmp_path, text):
@@ -66,3 +66,31 @@ def test_qualification_pattern_holds_the_four_kinds_under_every_bit():
     for bit in range(4):
         ones = sorted(sum(strings[4 * bit + group]) for group in range(4))
         assert ones[0] == 0 and ones[1] == 1 and ones[3] == 16 and 1 < ones[2] < 16
+
+
+def test_reads_128_words_for_32_cell_strings(tmp_path):
+    words = read_code(write(tmp_path, "0\n" * 127 + "9\n"), words_for(32))
+    assert len(words) == 128 and words[127] == 9
+
+
+def test_64_words_are_short_of_the_32_cell_core(tmp_path):
+    path = write(tmp_path, "1\n" * 64)
+    with pytest.raises(CodeFileError) as error:
+        read_code(path, words_for(32))
+    assert str(path) + ":64: file ends after 64 words, 128 expected" in str(error.value)
+
+
+def test_address_map_of_32_cell_strings():
+    # bit b of word A sits in string 4b + A[6:5] at cell A[4:0]
+    assert string_of(0, 31, 32) == 0 and string_of(0, 32, 32) == 1 and string_of(3, 127, 32) == 15
+    words = [0] * 128
+    words[69] = 0b0100
+    strings = string_contents(words, 32)
+    assert len(strings[0]) == 32
+    assert strings[4 * 2 + 2][5] == 1
+    assert sum(map(sum, strings)) == 1
+
+
+def test_word_count_must_fill_the_strings():
+    with pytest.raises(CodeFileError, match="64 words don't fill 16 strings of 32 cells"):
+        string_contents([0] * 64, 32)

@@ -70,3 +70,26 @@ def test_bad_code_file_leaves_output_untouched(tmp_path):
 def test_missing_code_file_fails(tmp_path):
     status = gen_rom_core.main(["--code", str(tmp_path / "none.hex"), "--out", str(tmp_path / "o.spice")])
     assert status == 1 and not (tmp_path / "o.spice").exists()
+
+
+def test_32_cell_variant_of_the_string32_code():
+    words = read_code(ROOT / "tests" / "cases" / "string32.hex", 128)
+    text = gen_rom_core.netlist(words, "string32.hex", cells=32)
+    header = re.search(r"^\.subckt (\S+) (.*)$", text, re.M)
+    assert header.group(1) == "rom_core32"
+    assert header.group(2).split()[:33] == [f"WL{cell}" for cell in range(32)] + ["A4T"]
+    devices = {(int(s), int(c)): (d, src) for s, c, d, _, src in cells_of(text)}
+    # string 0: 31 transistors, the bypass at WL31 ties the last one to ground
+    assert sorted(c for s, c in devices if s == 0) == list(range(31))
+    assert devices[(0, 30)][1] == "VSS"
+    # string 1: bypass at WL0 puts cell 1 on the bitline
+    assert sorted(c for s, c in devices if s == 1) == list(range(1, 32))
+    assert devices[(1, 1)][0] == "BL1" and devices[(1, 31)][1] == "VSS"
+    assert re.search(r"^CBL0 BL0 VSS 12f$", text, re.M)
+    assert "A[6:5] = 1" in text
+
+
+def test_32_cells_refuse_a_64_word_file(tmp_path):
+    status = gen_rom_core.main(["--cells", "32", "--code", str(ROOT / "rom" / "code.hex"),
+                                "--out", str(tmp_path / "o.spice")])
+    assert status == 1 and not (tmp_path / "o.spice").exists()
