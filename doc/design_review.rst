@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading it against the specification, and the
-faults found were fixed in the plan. A second reading later added three cases (S1 to S3). Each
+faults found were fixed in the plan. A second reading later added three cases (S1 to S3), and a review of the first
+landing four more (L1 to L4). Each
 row gives the failing case, its severity, the fix, and the test or run that covers it. A row
 whose cover is a part not yet built says so, and that part stands in ``signoff/pending``.
 
@@ -100,3 +101,40 @@ whose cover is a part not yet built says so, and that part stands in ``signoff/p
        then. The cocotb bench gets a second run with a planted data error.
      - not built yet (the rule goes into the self-test's description; listed in
        ``signoff/pending``)
+   * - L1
+     - The periphery was typed out by a small netlist writer from a table of sizes, so the
+       reason for each size was repeated on every copy of a device and no block read as a
+       schematic.
+     - minor
+     - rom_addrbuf, rom_rowdec and rom_atd are written by hand, with each repeated row (a
+       predecoder, a word line, a transition detector) as a subcircuit in its block's file.
+       A flattened comparison found every device and node as before, and read, access and
+       standby at tt and ff came out identical to the last digit (``doc/periphery.rst``).
+     - every bench of ``signoff/rom.toml``
+   * - L2
+     - One address buffer for all six bits gave A[3:0] the 6 um and 9 um outputs sized for
+       sixteen mux gates. The periphery leaked 1.06 uA at ff against the 0.5 uA planned.
+     - minor
+     - A[3:0] get their own buffer, rom_addrbuf_row, with a third of the output width. Standby
+       at ff fell from 1.062 to 0.865 uA and power at tt from 130.5 to 117.9 uW (schematic,
+       block by block in ``doc/periphery.rst``). The decoder (0.33 uA) and the ATD (0.19 uA)
+       still hold the periphery at 0.77 uA.
+     - standby bench (standby_current)
+   * - L3
+     - PRE_N is stretched by four long-channel inverters, not by a replica of the string, so
+       at a crossing of supply and temperature the worst SN-high case (a blocked string at
+       WL15 after the same string discharged) might lose its 150 mV.
+     - minor
+     - None needed. At the seven crossings outside the five corners, with the extracted core,
+       the worst SN-high level stayed at least 413 mV above the trip point (ff, 1.08 V, 85 C,
+       nominal), and mismatch at sf is recorded in ``doc/runs.rst``. The stretch stays as it is.
+     - sense bench at every corner with mismatch (sense_margin_one); ``make crossings``
+   * - L4
+     - No bench had address bits arriving apart or a short pulse on one bit, and the
+       set-dominant latch in rom_atd can take a runt pulse from a detector.
+     - serious
+     - The glitch bench reads after a 1 ns skew of all six bits and after 0.2 ns and 0.5 ns
+       pulses on A0. No circuit change was needed. At ss the 0.2 ns pulse falls in the runt
+       window (0.18 to 0.20 ns there), PRE_N dips only to 0.69 V, and SN0 falls to 0.84 V,
+       still 280 mV above the trip point, before the keeper restores it.
+     - glitch bench at every corner (glitch_read); ``make crossings``

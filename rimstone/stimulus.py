@@ -24,20 +24,24 @@ class Step:
     note: str = ""
 
 
-def read_steps(path):
-    """Steps of a case file: 'ADDRESS [setup] [# note]' a line, measured unless marked setup."""
+def case_lines(path):
+    """Number, fields, note and text of each line of a case file that holds more than a comment."""
     path = Path(path)
     try:
         lines = path.read_text(encoding="ascii").splitlines()
     except FileNotFoundError:
         raise SequenceError(f"{path}: no such case file") from None
-
-    steps = []
     for number, line in enumerate(lines, start=1):
         body, _, note = line.partition("#")
         fields = body.split()
-        if not fields:
-            continue
+        if fields:
+            yield number, fields, note, line
+
+
+def read_steps(path):
+    """Steps of a case file: 'ADDRESS [setup] [# note]' a line, measured unless marked setup."""
+    steps = []
+    for number, fields, note, line in case_lines(path):
         if len(fields) > 2 or (len(fields) == 2 and fields[1] != "setup"):
             raise SequenceError(f"{path}:{number}: expected 'ADDRESS [setup]', found {line!r}")
         try:
@@ -149,18 +153,8 @@ def _glitch_field(path, number, text, low, high, what):
 
 def read_glitch_cases(path):
     """Cases of a glitch file, a line each: 'skew FROM TO SPREAD_NS' or 'pulse ADDRESS BIT WIDTH_NS'."""
-    path = Path(path)
-    try:
-        lines = path.read_text(encoding="ascii").splitlines()
-    except FileNotFoundError:
-        raise SequenceError(f"{path}: no such case file") from None
-
     cases = []
-    for number, line in enumerate(lines, start=1):
-        body, _, note = line.partition("#")
-        fields = body.split()
-        if not fields:
-            continue
+    for number, fields, note, line in case_lines(path):
         if len(fields) != 4 or fields[0] not in ("skew", "pulse"):
             raise SequenceError(f"{path}:{number}: expected 'skew FROM TO SPREAD' or 'pulse ADDRESS BIT WIDTH', found {line!r}")
         kind = fields[0]

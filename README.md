@@ -10,8 +10,8 @@ strings to the tester.
 
 ```
  A[5:0] ---+                   +--> rom_rowdec --- WL[15:0] ----------+
- BA[5:0] --+-> rom_addrbuf x6 -+--> rom_atd ------ PRE_N -------+     |
- TEST -----+    (a_t, a_c)     +--> A[5:4] mux selects -------+  |     |
+ BA[5:0] --+-> addr. buffers --+--> rom_atd ------ PRE_N -------+     |
+ TEST -----+    x6 (AT, AC)    +--> A[5:4] mux selects -------+  |     |
                                                              v  v     v
                                rom_core: 16 strings x 16 cells, 4 tree muxes
                                                              | SN[3:0]
@@ -21,26 +21,34 @@ strings to the tester.
 
 ## Results
 
-Every figure below is from the schematic (estimated wire loads, nothing drawn or extracted
-yet), from `signoff run signoff/rom.toml` in `.ci/run` on a clean clone on 2026-12-24, and gives the worst corner of tt, ss,
-ff, sf and fs unless a corner is named. `doc/runs.rst` has each corner.
+The figures below come from `signoff run signoff/rom.toml` and `signoff run
+signoff/rom_core.toml` in `.ci/run` on a clean clone on 2026-12-24. "Extracted core" means the
+drawn core after Magic extraction (capacitance only) inside the schematic periphery and sense
+amplifiers; "layout" means a figure read from the drawn GDS. Each gives the worst of tt, ss, ff,
+sf and fs unless a corner is named, and `doc/runs.rst` has each corner.
 
-| Row of the specification | Limit | Result | Worst at |
-|---|---|---|---|
-| Access time, address to data | at most 6 ns | 3.89 ns, met | ss |
-| Access time, stretch goal | at most 4 ns | 3.89 ns, met on the schematic | ss |
-| 64 words at 100 MHz, normal mode | 0 bit errors | 0, met | every corner |
-| 64 words at 100 MHz, margin mode | 0 bit errors | 0, met | every corner |
-| SN-high level above trip point at 6 ns, mismatch | at least 150 mV | 355.7 mV, met | sf |
-| SN-low level below trip point at 6 ns, mismatch | at least 150 mV | 523.4 mV, met | fs |
-| Margin-mode rise of the worst SN-low level | at least 100 mV | 139.2 mV, met | fs |
-| Average supply power, 100 MHz random addresses | at most 0.6 mW at tt | 0.135 mW, met | tt |
-| Standby current | at most 2 uA at ff | 1.06 uA, without the self-test logic | ff |
-| Model against transistors | within 15% | not built yet | |
-| Self-test on the transistor-level macro | 0 failures | not built yet | |
+| Row of the specification | Limit | Result | Netlist | Worst at |
+|---|---|---|---|---|
+| Access time, address to data | at most 6 ns | 3.14 ns, met | extracted core | ss |
+| Access time, stretch goal | at most 4 ns | 3.14 ns, met | extracted core | ss |
+| 64 words at 100 MHz, normal mode | 0 bit errors | 0, met | extracted core | every corner |
+| 64 words at 100 MHz, margin mode | 0 bit errors | 0, met | extracted core | every corner |
+| SN-high level above trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 372.7 mV, met | extracted core | sf |
+| SN-low level below trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 523.4 mV, met | extracted core | fs |
+| Margin-mode rise of the worst SN-low level | at least 100 mV | 124.1 mV, met | extracted core | ss |
+| Average supply power, 100 MHz random addresses | at most 0.6 mW at tt | 0.121 mW, met | extracted core | tt |
+| Standby current | at most 2 uA at ff | 0.865 uA, without the self-test logic | extracted core | ff |
+| Read after a 1 ns address skew and 0.2 ns and 0.5 ns pulses on A0 (our own row) | 0 bit errors | 0, met | extracted core | every corner |
+| Largest distance from N+ to a substrate tie (LU.b) | at most 20 um | 9.42 um, met | layout | |
+| Spacing beside wide lines | 0 violations | 0, met | layout | |
+| Core DRC (kit KLayout deck) and LVS (netgen) | clean, match | clean, match | layout | |
+| Model against transistors | within 15% | not built yet | | |
+| Self-test on the transistor-level macro | 0 failures | not built yet | | |
 
-Area is reported once the core is drawn. The self-test logic, the model, the drawn core and
-the planted faults are not built yet, and `signoff/pending` lists them.
+The core (the 16 x 16 array with its four tree muxes) measures 28.2 x 20.9 um, 588.5 um2 or
+2.30 um2 a bit, and its extraction holds 147 fF of wiring. The self-test logic, the model and
+two of the planted faults are not built yet, and `signoff/pending` lists them with the 32-cell
+string and the sizing tables.
 
 ## Using the macro
 
@@ -66,8 +74,9 @@ for another code file.
 
 ## Set-up and commands
 
-The machine needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3.11 and
-`signoff`, the project's sign-off command. signoff judges every figure of the specification on
+The machine needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3.11, KLayout
+with its Python module (named by `$PYTHON_EXE`), Magic, netgen and `signoff`, the project's
+sign-off command. signoff judges every figure of the specification on
 the project's own benches, and only its verdict SIGNOFF PASS is signed off. `.ci/run` installs the
 Python packages of `requirements.txt` and runs `make check`.
 
@@ -75,6 +84,10 @@ Python packages of `requirements.txt` and runs `make check`.
 |---|---|
 | `make read` | Builds the array from the code file and reads all 64 words at typical, printing each word and the bit errors. |
 | `make check` | What CI runs: build, the tests, then `signoff run` on every configuration in `signoff/`. |
+| `make crossings` | Access, sense and glitch at the seven supply and temperature crossings beyond the five corners (outside CI). |
+| `make mismatch` | The sense bench with 100 fixed-seed mismatch samples at sf and at fs (outside CI). |
+| `make string32` | The two worst reads of a 32-cell string through the same sense path, at ss and sf (outside CI). |
+| `make rules` | The latch-up tie distance and wide-line spacing of the drawn core. |
 | `signoff sim signoff/rom.toml BENCH --corner tt` | One bench at one corner, while designing. |
 
 Open items, every row not yet met and every part not yet built, are listed in
@@ -85,9 +98,10 @@ Open items, every row not yet met and every part not yet built, are listed in
 | Folder | Contents |
 |---|---|
 | `rom/` | The code file and the writer of the qualification pattern. |
-| `cells/` | One subcircuit a file. `rom_core.spice` is typed out by `cells/gen_rom_core.py` from the code file, and the regular periphery cells (`rom_addrbuf`, `rom_rowdec`, `rom_atd`) by `cells/gen_periphery.py`. The others are hand-written. |
+| `cells/` | One block a file. `rom_core.spice` is typed out by `cells/gen_rom_core.py` from the code file; every other cell is hand-written. |
+| `layout/` | The gdstk script of the core, its plot, and the rule measurements. |
 | `benches/` | ngspice decks and their shared fixture. |
 | `rimstone/` | Code-file reader, stimulus writer and the waveform measures of the benches. |
-| `signoff/` | `rom.toml`, the locked `rom.limits.toml` and `pending`. |
-| `tests/` | pytest tests; `tests/cases/` holds the benches' address sequences. |
-| `doc/` | Design review, design notes and recorded runs. |
+| `signoff/` | `rom.toml` (the macro), `rom_core.toml` (the drawn core), the locked limits files and `pending`. |
+| `tests/` | pytest tests; `tests/cases/` holds the benches' address sequences, `tests/faults/` the planted faults. |
+| `doc/` | Design review, design notes, the periphery, the layout, the rule measurements and recorded runs. |
