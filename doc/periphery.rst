@@ -150,7 +150,8 @@ Timing and power against the first cut
 
 Typing the three blocks by hand kept every device, size and junction value, and the figures did
 not move. The runs were ``signoff sim signoff/rom.toml read access --corner tt -j 2``, ``access
---corner ss`` and ``standby --corner ff``, all on the schematic. Two runs of the generated netlists
+--corner ss`` and ``standby --corner ff``, all on the schematic, with the core typed without
+wire loads and not yet extracted. Two runs of the generated netlists
 gave the same figures to the last digit, and the hand-written blocks were not run at ss. With
 rom_addrbuf_row the access time was 2.68 ns at sf, 2.48 ns at fs and 1.57 ns at ff, and the read
 bench gave no bit errors at ss (normal mode) and at sf (margin mode).
