@@ -182,7 +182,45 @@ Mismatch
 ``make mismatch JOBS=3`` ran the sense bench with 100 fixed-seed mismatch samples at sf (worst
 SN high) and at fs (worst SN low), extracted core. The margin in sigma is (mean - 150 mV) / sigma.
 
-MISMATCH_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin
+     - Mean, mV
+     - Sigma, mV
+     - Worst, mV
+     - Margin in sigma
+   * - sf
+     - SN high above trip
+     - 385.4
+     - 6.59
+     - 366.2
+     - 35.7
+   * - sf
+     - SN low below trip
+     - 611.1
+     - 7.83
+     - 581.3
+     - 58.9
+   * - fs
+     - SN high above trip
+     - 484.4
+     - 6.10
+     - 466.4
+     - 54.8
+   * - fs
+     - SN low below trip
+     - 531.0
+     - 7.31
+     - 504.9
+     - 52.1
+
+The smallest margin of the 200 samples is the SN-high level at sf, 366.2 mV above the trip
+point, and its mean lies 35.7 sigma above the 150 mV limit. The sigma and the worst are
+signoff's own over the 100 samples, and ``make mismatch`` takes the mean from the samples' post
+logs.
+
 32-cell string
 --------------
 
