@@ -10,8 +10,10 @@ generated core netlist with its estimated wire loads (0.2 fF/um) in the same per
 The sign-off figures come from ``signoff run signoff/rom.toml -j 5`` and ``signoff run
 signoff/rom_core.toml -j 5`` in the work tree on 2026-12-24, at the commit that added the
 planted access fault. rom_core.toml ended SIGNOFF PASS and rom.toml SIGNOFF OPEN, with only the
-model, the self-test logic and its flow open. ``.ci/run`` on a clean clone repeats both runs; its
-result is at the end of this page.
+model, the self-test logic and its flow open. ``.ci/run`` in a clean clone with an empty HOME,
+at the commit that recorded the mismatch runs, repeated both runs with the same verdicts and
+every figure of this page's sign-off tables equal, and took 1429 s of wall time on 8 cores
+(rom.toml's spec check 1224 s, its fault 96 s, rom_core.toml's spec check 95 s).
 
 Sign-off figures
 ----------------
