@@ -73,18 +73,21 @@ def stop_time(steps):
 def pwl_lines(steps):
     """One PWL source an address bit, named VA<bit> from node A<bit>_SOURCE."""
     initial, timed = schedule(steps)
-    lines = []
-    for bit in range(ADDRESS_BITS):
-        level = (initial >> bit) & 1
-        points = [f"0 {{{level}*vdd}}"]
-        for time, step in timed:
-            new = (step.address >> bit) & 1
-            if new != level:
-                points.append(f"{time * 1e9:.4f}n {{{level}*vdd}}")
-                points.append(f"{(time + EDGE) * 1e9:.4f}n {{{new}*vdd}}")
-                level = new
-        lines.append(f"VA{bit} a{bit}_source 0 pwl({' '.join(points)})")
-    return lines
+    return [pwl_source(bit, initial, [(time, (step.address >> bit) & 1) for time, step in timed])
+            for bit in range(ADDRESS_BITS)]
+
+
+def pwl_source(bit, initial, levels):
+    """PWL source of one address pin from its initial address and (time, level) pairs in order;
+    a pair that keeps the level adds no edge."""
+    level = (initial >> bit) & 1
+    points = [f"0 {{{level}*vdd}}"]
+    for time, new in levels:
+        if new != level:
+            points.append(f"{time * 1e9:.4f}n {{{level}*vdd}}")
+            points.append(f"{(time + EDGE) * 1e9:.4f}n {{{new}*vdd}}")
+            level = new
+    return f"VA{bit} a{bit}_source 0 pwl({' '.join(points)})"
 
 
 MARGIN_GAP = 2  # idle cycles between the normal and the margin pass
@@ -207,17 +210,9 @@ def glitch_pwl_lines(cases):
     edges = [(time, bit, (address >> bit) & 1) for time, address in steps for bit in range(ADDRESS_BITS)]
     for start, case in slots:
         edges += case.edges(start)
-    lines = []
-    for bit in range(ADDRESS_BITS):
-        level = (initial >> bit) & 1
-        points = [f"0 {{{level}*vdd}}"]
-        for time, _, new in sorted(edge for edge in edges if edge[1] == bit):
-            if new != level:
-                points.append(f"{time * 1e9:.4f}n {{{level}*vdd}}")
-                points.append(f"{(time + EDGE) * 1e9:.4f}n {{{new}*vdd}}")
-                level = new
-        lines.append(f"VA{bit} a{bit}_source 0 pwl({' '.join(points)})")
-    return lines
+    edges.sort()
+    return [pwl_source(bit, initial, [(time, new) for time, pin, new in edges if pin == bit])
+            for bit in range(ADDRESS_BITS)]
 
 
 def glitch_include_text(case_file, cases):
