@@ -17,7 +17,7 @@ build: build/cells/rom_core.spice build/gds/rom_core.gds build/rtl/rom_bist_sign
 build/cells/rom_core.spice: $(CODE) cells/gen_rom_core.py rimstone/codefile.py
 	$(PYTHON) cells/gen_rom_core.py --no-wire-loads --code $(CODE) --out $@
 
-build/gds/rom_core.gds: layout/rom_core.py $(CODE) rimstone/codefile.py
+build/gds/rom_core.gds: layout/rom_core.py layout/drawing.py $(CODE) rimstone/codefile.py
 	$(PYTHON) layout/rom_core.py --code $(CODE) --out $@
 
 build/rtl/rom_bist_signature_pkg.sv: $(CODE) rimstone/signature.py rimstone/codefile.py

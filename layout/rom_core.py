@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from rimstone.codefile import BITS, CELLS, STRINGS, CodeFileError, read_code, string_contents  # noqa: E402
 
-ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (14, 0), (31, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2)}
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from drawing import ACTIV, CONT, GATPOLY, METAL1, METAL2, NWELL, PSD, Drawing, write_gds  # noqa: E402
 
 # array
 CELL_PITCH = 0.50     # word line pitch, so gate pads of neighbouring rows keep Gat.b
@@ -47,38 +47,6 @@ TOP_RAIL = (7.83, 8.72)        # 0.9 um wide, so 0.23 from WL15 (M1.e)
 BOTTOM_RAIL = (-11.95, -11.04)
 BOTTOM = -12.00
 JOIN_X = {"A4T": -1.30, "A5T": -1.30, "A4C": -1.80, "A5C": -1.80}
-
-
-class Drawing:
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def polygon(self, layer, shapes):
-        for polygon in gdstk.boolean(shapes, [], "or", layer=layer[0], datatype=layer[1]):
-            self.cell.add(polygon)
-
-    def contact(self, x, y):
-        self.rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-    def via(self, x, y):
-        self.rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-    def metal2(self, x, y0, y1):
-        """Vertical Metal2, 0.05 past the vias at both ends."""
-        low, high = min(y0, y1), max(y0, y1)
-        self.rect(METAL2, x - 0.10, low - 0.145, x + 0.10, high + 0.145)
-
-    def jog(self, y, x0, x1):
-        low, high = min(x0, x1), max(x0, x1)
-        self.rect(METAL2, low - 0.10, y - 0.10, high + 0.10, y + 0.10)
-
-    def label(self, layer, text, x, y):
-        pin = PIN[layer]
-        self.rect(pin, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-        self.cell.add(gdstk.Label(text, (x, y), layer=pin[0], texttype=pin[1]))
 
 
 def string_x(index):
@@ -240,13 +208,7 @@ def main(argv=None):
         print(f"rom_core: {error}", file=sys.stderr)
         return 1
 
-    library = gdstk.Library("rom_core", unit=1e-6, precision=1e-9)
-    library.add(draw_core(words))
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    partial = out.with_name(out.name + ".partial")
-    library.write_gds(str(partial))
-    partial.replace(out)
+    write_gds(draw_core(words), args.out)
     return 0
 
 

@@ -66,3 +66,11 @@ def test_bad_code_file_fails_without_gds(tmp_path, text):
     assert result.returncode != 0
     assert "code.hex" in result.stderr
     assert list(tmp_path.glob("rom_core.gds*")) == []
+
+
+def test_two_builds_are_byte_identical(tmp_path):
+    outs = [tmp_path / "first.gds", tmp_path / "second.gds"]
+    for out in outs:
+        subprocess.run([sys.executable, str(SCRIPT), "--code", str(ROOT / "rom" / "code.hex"), "--out", str(out)],
+                       check=True)
+    assert outs[0].read_bytes() == outs[1].read_bytes()
