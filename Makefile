@@ -11,7 +11,7 @@ LIMITS = $(wildcard signoff/*.limits.toml)
 
 all: build
 
-build: build/cells/rom_core.spice build/gds/rom_core.gds build/rtl/rom_bist_signature_pkg.sv $(STIMULUS) \
+build: build/cells/rom_core.spice build/gds/rom_core.gds build/extracted/rom_core.spice build/rtl/rom_bist_signature_pkg.sv $(STIMULUS) \
 	build/bist/rom_bist.vvp build/cells/rom_bist.spice
 
 build/cells/rom_core.spice: $(CODE) cells/gen_rom_core.py rimstone/codefile.py
@@ -19,6 +19,10 @@ build/cells/rom_core.spice: $(CODE) cells/gen_rom_core.py rimstone/codefile.py
 
 build/gds/rom_core.gds: layout/rom_core.py layout/drawing.py $(CODE) rimstone/codefile.py
 	$(PYTHON) layout/rom_core.py --code $(CODE) --out $@
+
+# the drawn core extracted, for the decks of the other blocks' own configurations
+build/extracted/rom_core.spice: build/gds/rom_core.gds cells/rom_core.spice signoff/rom_core.toml
+	signoff extract signoff/rom_core.toml rom_core
 
 build/rtl/rom_bist_signature_pkg.sv: $(CODE) rimstone/signature.py rimstone/codefile.py
 	$(PYTHON) -m rimstone.signature --code $(CODE) --out $@
