@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Measure the latch-up tie distance (LU.b) and the wide-line spacing rules on a drawn GDS.
 
-Needs KLayout's Python module, so run it as: $PYTHON_EXE layout/rules.py build/gds/rom_core.gds
+Needs KLayout's Python module, so run it as: $PYTHON_EXE layout/rules.py build/gds/*.gds
 """
 
 import argparse
@@ -157,30 +157,42 @@ def wide_space_violations(layout, cell):
     return markers
 
 
+def measure(path, cell_name=None):
+    """LU.b distance and wide-line markers of one GDS, with its database unit."""
+    layout, cell = load(path, cell_name)
+    nplus, ties = latchup_regions(layout, cell)
+    return largest_tie_distance(nplus, ties, layout.dbu), wide_space_violations(layout, cell), layout.dbu
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds", nargs="?", default="build/gds/rom_core.gds")
-    parser.add_argument("--cell", help="cell to measure (default: the only top cell)")
+    parser.add_argument("gds", nargs="*", default=["build/gds/rom_core.gds"])
+    parser.add_argument("--cell", help="cell to measure in a single GDS (default: the only top cell)")
     args = parser.parse_args(argv)
+    if args.cell and len(args.gds) != 1:
+        parser.error("--cell needs exactly one GDS")
 
+    # every file is measured before any figure is printed, so a bad file leaves no figure
+    results = []
     try:
-        layout, cell = load(args.gds, args.cell)
-        nplus, ties = latchup_regions(layout, cell)
-        distance = largest_tie_distance(nplus, ties, layout.dbu)
-        markers = wide_space_violations(layout, cell)
+        for path in args.gds:
+            results.append((path, *measure(path, args.cell)))
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1
 
-    for name, width, run, space, polygon in markers:
-        box = polygon.bbox()
-        print(f"rules: {name} under {space} um beside a line over {width} um, run over {run} um, "
-              f"at ({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f}) um", file=sys.stderr)
-    if distance > LATCHUP_TIE_UM:
-        print(f"rules: N+ lies up to {distance:.3f} um from a tie, LU.b allows {LATCHUP_TIE_UM} um",
-              file=sys.stderr)
-    print(f"lub_max_um = {distance:.3f}")
-    print(f"wide_space_violations = {len(markers)}")
+    for path, distance, markers, dbu in results:
+        for name, width, run, space, polygon in markers:
+            box = polygon.bbox()
+            print(f"rules: {path}: {name} under {space} um beside a line over {width} um, run over {run} um, "
+                  f"at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um", file=sys.stderr)
+        if distance > LATCHUP_TIE_UM:
+            print(f"rules: {path}: N+ lies up to {distance:.3f} um from a tie, LU.b allows {LATCHUP_TIE_UM} um",
+                  file=sys.stderr)
+        if len(results) > 1:
+            print(f"{Path(path).name}: LU.b {distance:.3f} um, {len(markers)} wide-line violations")
+    print(f"lub_max_um = {max(distance for _, distance, _, _ in results):.3f}")
+    print(f"wide_space_violations = {sum(len(markers) for _, _, markers, _ in results)}")
     return 0
 
 

@@ -221,3 +221,41 @@ def test_garbled_gds_fails(tmp_path):
     path.write_bytes(b"this is not a stream file\n" * 10)
     result = run(path)
     assert result.returncode != 0 and "=" not in result.stdout
+
+
+# several files: the worst distance and the sum of violations
+
+def two_files(tmp_path):
+    near, far = tmp_path / "near", tmp_path / "far"
+    near.mkdir()
+    far.mkdir()
+
+    def close(cell):
+        nplus(cell, 0, 0, 1, 1)
+        tie(cell, 4, 0, 5, 1)
+
+    def distant(cell):
+        nplus(cell, 0, 0, 1, 1)
+        tie(cell, 12, 0, 13, 1)
+        wide_pair(METAL2, 0.5, 0.2)(cell)
+
+    return write(near, close), write(far, distant)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_of_several_files_in_either_order(tmp_path, reverse):
+    paths = list(two_files(tmp_path))
+    if reverse:
+        paths.reverse()
+    result = subprocess.run([python_with_klayout(), str(SCRIPT), *map(str, paths)],
+                            capture_output=True, text=True, cwd=ROOT, timeout=120)
+    distance, violations = figures(result)
+    assert distance == pytest.approx(12.0, abs=0.005)
+    assert violations == 1
+
+
+def test_one_bad_file_among_several_fails(tmp_path):
+    good, _ = two_files(tmp_path)
+    result = subprocess.run([python_with_klayout(), str(SCRIPT), str(good), str(tmp_path / "missing.gds")],
+                            capture_output=True, text=True, cwd=ROOT, timeout=120)
+    assert result.returncode != 0 and "=" not in result.stdout
