@@ -2,22 +2,29 @@
 PYTHON ?= python3
 CODE ?= rom/code.hex
 
-STIMULUS = build/stimulus/read.inc build/stimulus/worst.inc build/stimulus/worst_twice.inc build/stimulus/standby.inc \
+STIMULUS = build/stimulus/read.inc build/stimulus/worst.inc build/stimulus/sense.inc build/stimulus/worst_twice.inc build/stimulus/standby.inc \
 	build/stimulus/glitch.inc
 CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
+RUN_CONFIGS = $(filter-out $(LIMITS),$(CONFIGS))
 
 .PHONY: all build core read test check clean crossings mismatch
 
 all: build
 
-build: build/cells/rom_core.spice build/gds/rom_core.gds build/extracted/rom_core.spice build/rtl/rom_bist_signature_pkg.sv $(STIMULUS) \
+build: build/requirements.stamp build/cells/rom_core.spice build/gds/rom_core.gds build/extracted/rom_core.spice build/rtl/rom_bist_signature_pkg.sv $(STIMULUS) \
 	build/bist/rom_bist.vvp build/cells/rom_bist.spice
+
+# the Python packages of requirements.txt, installed into $(PYTHON) once
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	@mkdir -p $(@D)
+	@touch $@
 
 build/cells/rom_core.spice: $(CODE) cells/gen_rom_core.py rimstone/codefile.py
 	$(PYTHON) cells/gen_rom_core.py --no-wire-loads --code $(CODE) --out $@
 
-build/gds/rom_core.gds: layout/rom_core.py layout/drawing.py $(CODE) rimstone/codefile.py
+build/gds/rom_core.gds: layout/rom_core.py layout/drawing.py $(CODE) rimstone/codefile.py | build/requirements.stamp
 	$(PYTHON) layout/rom_core.py --code $(CODE) --out $@
 
 # the drawn core extracted, for the decks of the other blocks' own configurations
@@ -54,6 +61,9 @@ build/stimulus/read.inc: tests/cases/read_order.txt rimstone/stimulus.py
 build/stimulus/worst.inc: tests/cases/worst_steps.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus $< $@
 
+build/stimulus/sense.inc: tests/cases/sense_steps.txt rimstone/stimulus.py
+	$(PYTHON) -m rimstone.stimulus $< $@
+
 build/stimulus/worst_twice.inc: tests/cases/worst_steps.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus --margin-pass $< $@
 
@@ -63,11 +73,19 @@ build/stimulus/standby.inc: tests/cases/standby_steps.txt rimstone/stimulus.py
 build/stimulus/glitch.inc: tests/cases/glitch_steps.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus --glitch $< $@
 
+build/stimulus/glitch_sweep.inc: tests/cases/glitch_sweep.txt rimstone/stimulus.py
+	$(PYTHON) -m rimstone.stimulus --glitch $< $@
+
 read: core build
 	signoff sim signoff/rom.toml read --corner tt --out build/read
 	@cat build/read/spec/read/tt/post.log
 
-.PHONY: string32 rules
+.PHONY: string32 rules glitch-sweep
+
+# PRE_N and SN0 against the width of a pulse on A0 at ss, outside CI
+glitch-sweep: build build/stimulus/glitch_sweep.inc
+	signoff sim benches/extra.toml glitch_sweep --corner ss --out build/glitch_sweep -j 1
+
 
 # 32-cell strings through the same sense path, outside CI
 build/cells/rom_core32.spice: tests/cases/string32.hex cells/gen_rom_core.py rimstone/codefile.py
@@ -94,14 +112,21 @@ logic:
 flow:
 	bash flow/run_flow.sh build/flow
 
-test:
+test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
+# every configuration at once, each with its log; the logs are printed in turn when all have ended
 check: build test
-	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/check
+	@pids=""; \
+	for config in $(RUN_CONFIGS); do \
+	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(RUN_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

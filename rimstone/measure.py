@@ -226,6 +226,29 @@ def glitch_errors(waveform, cases, words, vdd):
     return errors, report
 
 
+RUNT_LOW = 0.1   # a precharge pulse whose lowest PRE_N lies between these shares of the supply is a runt
+RUNT_HIGH = 0.9
+
+
+def pulse_dips(waveform, cases, vdd):
+    """Lowest PRE_N and SN0 in the cycle of each pulse case, and whether PRE_N fell fully, not at
+    all or only partly (a runt): (width, lowest PRE_N, lowest SN0, kind)."""
+    _, _, slots = glitch_schedule(cases)
+    dips = []
+    for start, case in slots:
+        if case.kind != "pulse":
+            raise MeasureError(f"a sweep holds pulse cases only, found a {case.kind} from {case.settled}")
+        window = [index for index, time in enumerate(waveform.time) if start <= time <= start + PERIOD]
+        if not window:
+            raise MeasureError(f"no samples in the cycle of the pulse from {case.settled}")
+        precharge = min(waveform.signal("pre_n")[index] for index in window)
+        sense = min(waveform.signal("sn0")[index] for index in window)
+        share = precharge / vdd
+        kind = "full" if share < RUNT_LOW else "none" if share > RUNT_HIGH else "runt"
+        dips.append((case.time, precharge, sense, kind))
+    return dips
+
+
 def selftest_failures(waveform, words, vdd):
     """Failures of one self-test run: each word that D does not hold at its capturing clock edge,
     a DONE that does not rise between the 65th and 66th enabled edges or does not stay high, and
@@ -267,7 +290,7 @@ def selftest_failures(waveform, words, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["read", "access", "sense", "margin", "glitch", "selftest"])
+    parser.add_argument("bench", choices=["read", "access", "sense", "margin", "glitch", "glitch-sweep", "selftest"])
     parser.add_argument("case_file", nargs="?")
     parser.add_argument("--code", default="rom/code.hex")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -288,6 +311,17 @@ def main(argv=None):
             return 0
         if args.case_file is None:
             raise MeasureError(f"the {args.bench} bench needs its case file")
+        if args.bench == "glitch-sweep":
+            dips = pulse_dips(Waveform(folder / "glitch_sweep.txt"), read_glitch_cases(args.case_file), args.vdd)
+            for width, precharge, sense, kind in dips:
+                print(f"pulse {width * 1e9:.3f} ns: PRE_N down to {precharge:.3f} V ({kind}), SN0 down to {sense:.3f} V")
+            runts = [width for width, _, _, kind in dips if kind == "runt"]
+            if runts:
+                print(f"runt_from_ns = {min(runts) * 1e9:.3f}")
+                print(f"runt_to_ns = {max(runts) * 1e9:.3f}")
+            else:
+                print("no runt among the widths swept")
+            return 0
         if args.bench == "glitch":
             errors, report = glitch_errors(Waveform(folder / "glitch.txt"), read_glitch_cases(args.case_file),
                                            words, args.vdd)
@@ -312,12 +346,20 @@ def main(argv=None):
             levels = sense_levels(Waveform(folder / "sense.txt"), steps, words)
             one, zero = sense_margins(levels, trips)
             print("trip points: " + " ".join(f"{trip * 1e3:.1f} mV" for trip in trips))
+            for address, bit, stored, level in levels:
+                side = f"SN high, {(level - trips[bit]) * 1e3:.1f} mV above" if stored == 0 else \
+                    f"SN low, {(trips[bit] - level) * 1e3:.1f} mV below"
+                print(f"step to {address:2d}, bit {bit}: {side} its trip point")
             print(f"margin_one_mv = {one * 1e3:.2f}")
             print(f"margin_zero_mv = {zero * 1e3:.2f}")
         else:
             waveform = Waveform(folder / "margin.txt")
             normal = sense_levels(waveform, steps, words)
             shifted = sense_levels(waveform, steps, words, offset=margin_offset(steps))
+            for (address, bit, stored, before), (_, _, _, after) in zip(normal, shifted):
+                if stored == 1:
+                    print(f"step to {address:2d}, bit {bit}: SN low at {before * 1e3:.1f} mV, "
+                          f"{after * 1e3:.1f} mV in margin mode")
             print(f"shift_mv = {margin_shift(normal, shifted) * 1e3:.2f}")
     except (MeasureError, CodeFileError, SequenceError) as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)

@@ -391,3 +391,45 @@ def test_selftest_cli_prints_failures_and_fails_without_waveform(tmp_path, capsy
     selftest_waveform(tmp_path, words=measure.read_code("rom/code.hex"))
     assert measure.main(["selftest", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
     assert capsys.readouterr().out.splitlines()[-1] == "failures = 0"
+
+
+# glitch sweep
+
+def sweep_waveform(tmp_path, lows):
+    """PRE_N falls to each given level in the cycle of each pulse, and SN0 dips half as far."""
+    cases_path = tmp_path / "glitch_sweep.txt"
+    cases_path.write_text("".join(f"pulse 14 0 {0.1 + 0.05 * index:.2f}\n" for index in range(len(lows))))
+    cases = read_glitch_cases(cases_path)
+    _, _, slots = glitch_schedule(cases)
+    events = []
+    for (start, _), low in zip(slots, lows):
+        events += [(start + 1e-9, low), (start + 3e-9, VDD)]
+    stop = slots[-1][0] + PERIOD
+    precharge = step_signal(events, VDD)
+    functions = [precharge, lambda t: (VDD + precharge(t)) / 2]
+    return cases, write_waveform(tmp_path / "glitch_sweep.wave", ["pre_n", "sn0"], functions, stop, step=50e-12)
+
+
+def test_sweep_sorts_full_runt_and_no_pulse(tmp_path):
+    cases, waveform = sweep_waveform(tmp_path, [0.0, 0.6, 1.15])
+    dips = measure.pulse_dips(waveform, cases, VDD)
+    assert [kind for *_, kind in dips] == ["full", "runt", "none"]
+    assert [round(width * 1e9, 2) for width, *_ in dips] == [0.1, 0.15, 0.2]
+    assert dips[1][1] == pytest.approx(0.6, abs=1e-3)
+    assert dips[1][2] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_sweep_refuses_a_skew_case(tmp_path):
+    cases_path = tmp_path / "cases.txt"
+    cases_path.write_text("pulse 14 0 0.2\nskew 15 48 0.2\n")
+    cases = read_glitch_cases(cases_path)
+    _, waveform = sweep_waveform(tmp_path, [0.0, 0.0])
+    with pytest.raises(MeasureError, match="pulse cases only"):
+        measure.pulse_dips(waveform, cases, VDD)
+
+
+def test_sweep_without_precharge_column_fails(tmp_path):
+    cases, _ = sweep_waveform(tmp_path, [0.0])
+    waveform = write_waveform(tmp_path / "bare.wave", ["sn0"], [lambda t: VDD], 40e-9, step=50e-12)
+    with pytest.raises(MeasureError, match="no column pre_n"):
+        measure.pulse_dips(waveform, cases, VDD)
