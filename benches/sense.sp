@@ -1,6 +1,6 @@
 rimstone-rom sense-node levels 6 ns after the address change, against each trip point
 .include $ROOT/cells/rom_array.spice
-.include $ROOT/build/stimulus/worst.inc
+.include $ROOT/build/stimulus/sense.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/ba_hold.inc
 .csparam supply={vdd}
