@@ -108,14 +108,17 @@ must be chosen again for another code file.
 The machine needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3.11, KLayout
 with its Python module (named by `$PYTHON_EXE`), Magic, netgen, Icarus Verilog, Yosys, OpenROAD
 with the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the project's sign-off command. signoff judges every figure of the specification on
-the project's own benches, and only its verdict SIGNOFF PASS is signed off. `.ci/run` installs the
-Python packages of `requirements.txt` and runs `make check`.
+the project's own benches, and only its verdict SIGNOFF PASS is signed off. `make read` and `make
+check` install the Python packages of `requirements.txt` into `python3` before they build (once,
+marked by `build/requirements.stamp`), and `.ci/run` runs `make check` and prints its wall and CPU
+time.
 
 | Command | What it does |
 |---|---|
 | `make read` | Builds the array from the code file and reads all 64 words at typical, printing each word and the bit errors. |
-| `make check` | What CI runs: build, the tests, then `signoff run` on every configuration in `signoff/`. |
+| `make check` | What CI runs: build, the tests, then `signoff run` on every configuration in `signoff/`, side by side, with each log in `build/check/`. |
 | `make crossings` | Access, sense and glitch at the seven supply and temperature crossings beyond the five corners (outside CI). |
+| `make glitch-sweep` | PRE_N and SN0 against the width of a pulse on A0 at ss, which shows the ATD's runt window (outside CI). |
 | `make mismatch` | The sense bench with 100 fixed-seed mismatch samples at sf and at fs (outside CI). |
 | `make string32` | The two worst reads of a 32-cell string through the same sense path, at ss and sf (outside CI). |
 | `make rules` | The latch-up tie distance and wide-line spacing of the drawn core. |
@@ -139,7 +142,7 @@ Open items, every row not yet met and every part not yet built, are listed in
 | `flow/` | The OpenROAD flow set-up of the self-test logic, its report reader, and the writer of its SPICE netlist. |
 | `model/` | The Python model of access time and sense levels, its bench, sweep and sizing tables. |
 | `cells/` | One block a file. `rom_core.spice` is typed out by `cells/gen_rom_core.py` from the code file; every other cell is hand-written. |
-| `layout/` | The gdstk script of the core, its plot, and the rule measurements. |
+| `layout/` | The gdstk scripts of the drawn blocks with their shared drawing helpers, the plot of a layout, and the rule measurements. |
 | `benches/` | ngspice decks and their shared fixture. |
 | `rimstone/` | Code-file reader, stimulus writer, signature writer and the waveform measures of the benches. |
 | `signoff/` | `rom.toml` (the macro), `rom_core.toml` (the drawn core), the locked limits files and `pending`. |
