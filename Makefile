@@ -12,8 +12,10 @@ RUN_CONFIGS = $(filter-out $(LIMITS),$(CONFIGS))
 
 all: build
 
-build: build/requirements.stamp build/cells/rom_core.spice build/gds/rom_core.gds build/extracted/rom_core.spice build/rtl/rom_bist_signature_pkg.sv $(STIMULUS) \
-	build/bist/rom_bist.vvp build/cells/rom_bist.spice
+DRAWN = rom_core rom_sense rom_margin
+
+build: build/requirements.stamp build/cells/rom_core.spice $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice) \
+	build/rtl/rom_bist_signature_pkg.sv $(STIMULUS) build/bist/rom_bist.vvp build/cells/rom_bist.spice
 
 # the Python packages of requirements.txt, installed into $(PYTHON) once
 build/requirements.stamp: requirements.txt
@@ -27,9 +29,15 @@ build/cells/rom_core.spice: $(CODE) cells/gen_rom_core.py rimstone/codefile.py
 build/gds/rom_core.gds: layout/rom_core.py layout/drawing.py $(CODE) rimstone/codefile.py | build/requirements.stamp
 	$(PYTHON) layout/rom_core.py --code $(CODE) --out $@
 
-# the drawn core extracted, for the decks of the other blocks' own configurations
-build/extracted/rom_core.spice: build/gds/rom_core.gds cells/rom_core.spice signoff/rom_core.toml
-	signoff extract signoff/rom_core.toml rom_core
+build/gds/rom_sense.gds: layout/rom_sense.py layout/drawing.py | build/requirements.stamp
+	$(PYTHON) layout/rom_sense.py --out $@
+
+build/gds/rom_margin.gds: layout/rom_margin.py layout/drawing.py | build/requirements.stamp
+	$(PYTHON) layout/rom_margin.py --out $@
+
+# each drawn block extracted, for the decks of the other blocks' own configurations
+build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
 
 build/rtl/rom_bist_signature_pkg.sv: $(CODE) rimstone/signature.py rimstone/codefile.py
 	$(PYTHON) -m rimstone.signature --code $(CODE) --out $@
@@ -100,8 +108,8 @@ string32: build/cells/rom_core32.spice
 	done
 
 # needs the klayout module, which only $PYTHON_EXE has
-rules: build/gds/rom_core.gds
-	$(PYTHON_EXE) layout/rules.py $<
+rules: $(DRAWN:%=build/gds/%.gds)
+	$(PYTHON_EXE) layout/rules.py $^
 
 .PHONY: logic flow
 

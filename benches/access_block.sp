@@ -1,4 +1,4 @@
-rimstone-rom access time over the worst-case steps, for the configuration of one drawn block
+rimstone-rom access time over the two lone bypasses, for the configuration of one drawn block
 .include $ROOT/cells/rimstone_rom.spice
 .include $ROOT/cells/rom_array.spice
 .include $ROOT/cells/rom_bist_cosim.spice
@@ -6,10 +6,10 @@ rimstone-rom access time over the worst-case steps, for the configuration of one
 .include $ROOT/cells/rom_addrbuf_row.spice
 .include $ROOT/cells/rom_rowdec.spice
 .include $ROOT/cells/rom_atd.spice
-.include $ROOT/cells/rom_margin.spice
-.include $ROOT/cells/rom_sense.spice
+.include $ROOT/build/extracted/rom_margin.spice
+.include $ROOT/build/extracted/rom_sense.spice
 .include $ROOT/build/extracted/rom_core.spice
-.include $ROOT/build/stimulus/worst.inc
+.include $ROOT/build/stimulus/lone_bypass.inc
 .include $ROOT/benches/fixture.inc
 .csparam supply={vdd}
 Vmargin margin_source 0 0

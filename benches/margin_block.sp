@@ -6,10 +6,10 @@ rimstone-rom margin-mode rise of the SN-low levels, for the configuration of one
 .include $ROOT/cells/rom_addrbuf_row.spice
 .include $ROOT/cells/rom_rowdec.spice
 .include $ROOT/cells/rom_atd.spice
-.include $ROOT/cells/rom_margin.spice
-.include $ROOT/cells/rom_sense.spice
+.include $ROOT/build/extracted/rom_margin.spice
+.include $ROOT/build/extracted/rom_sense.spice
 .include $ROOT/build/extracted/rom_core.spice
-.include $ROOT/build/stimulus/worst_twice.inc
+.include $ROOT/build/stimulus/lone_bypass_twice.inc
 .include $ROOT/benches/fixture.inc
 .csparam supply={vdd}
 Vclk clk_source 0 0

@@ -1,19 +1,28 @@
-Drawn core
-==========
+Layout
+======
 
-The core (``rom_core``) is drawn by ``layout/rom_core.py`` with gdstk, straight from the code
-file, so the layout and ``cells/rom_core.spice`` come from the same ``rimstone.codefile``
-mapping. ``make build/gds/rom_core.gds`` writes ``build/gds/rom_core.gds`` with top cell
-``rom_core``. Only the core is drawn. The periphery stays schematic and is simulated around the
-extracted core.
+Three blocks are drawn so far: the core (``rom_core``), the sense amplifier (``rom_sense``) and
+the margin-read bias (``rom_margin``). Each is drawn by its own gdstk script in ``layout/``, and
+the scripts share the rectangles, contacts, vias and labels of ``layout/drawing.py``. ``make``
+writes ``build/gds/BLOCK.gds`` with the block as its top cell, and the extracted netlist
+``build/extracted/BLOCK.spice`` beside it. Every GDS carries a fixed timestamp, so two builds are
+byte-identical. The address buffers, the decoder, the ATD and the top level stay schematic and
+are simulated around the extracted blocks.
+
+Core
+----
+
+The core is drawn by ``layout/rom_core.py`` straight from the code file, so the layout and
+``cells/rom_core.spice`` come from the same ``rimstone.codefile`` mapping.
 
 .. image:: rom_core_layout.png
    :width: 100%
 
-The plot above is written by ``$PYTHON_EXE layout/plot_core.py`` from the built GDS.
+The plots on this page are written by ``$PYTHON_EXE layout/plot_core.py --cell BLOCK`` from the
+built GDS.
 
 Floorplan
----------
+~~~~~~~~~
 
 The sixteen strings stand side by side, string 0 on the left, so each data bit owns four
 neighbouring strings (4b to 4b + 3). Each string runs up from its bitline contact, through WL0
@@ -51,7 +60,7 @@ PMOS and NMOS (one strip). Every strip holds three contact columns and two gates
 share one NWell across the core, tied along the VDD line that runs between them.
 
 Metal use
----------
+~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +82,7 @@ lines see no crossing bitlines. The only wide metal is the two VSS rails (0.9 um
 0.23 um from the nearest word or select line, inside the 0.22 um wide-line rule.
 
 Ports
------
+~~~~~
 
 Every port is labelled in the top cell on the pin purpose of its metal (Metal1 8/2, Metal2
 10/2), with the schematic's names.
@@ -95,7 +104,7 @@ Every port is labelled in the top cell on the pin purpose of its metal (Metal1 8
      - Metal1, left end of the top rail
 
 Checks and figures
-------------------
+~~~~~~~~~~~~~~~~~~
 
 ``signoff run signoff/rom_core.toml -j 2`` was run in the work tree on 2026-12-24 and ended
 SIGNOFF PASS in 238 s: zero errors in the kit's KLayout deck (its main and maximum rule sets),
@@ -139,3 +148,116 @@ muxes, which have room to spare.
 
 The planted fault ``tests/faults/fault_layout.patch`` draws cell 7 of string 5 with the
 opposite programming, and LVS reports one NMOS too many.
+
+Sense amplifier
+---------------
+
+``layout/rom_sense.py`` draws one sense amplifier, 6.40 x 6.70 um, exactly the width of a mux
+group of the core, so the four amplifiers of the macro are four copies of one cell in one
+orientation, side by side under the four muxes. Four such copies abutted at 6.40 um pass the
+kit's DRC deck and match four schematic amplifiers in LVS (scratch check of the work tree on
+2026-12-24, not in CI).
+
+.. image:: rom_sense_layout.png
+   :width: 50%
+
+The upper PMOS strip holds the margin pull-up, the precharge device and the keeper pair, with
+every gate vertical and its source on the VDD rail below. The pull-up (W/L 0.50/0.50) lies in
+the same orientation as the two diode units of ``rom_margin``, so the mirror sees one direction
+of channel in both blocks. SN comes in from the top edge on Metal2, joins both ends of the
+keeper pair over the strip and goes straight down to the first inverter's gate, which keeps the
+node short (1.7 fF of extracted wiring). The three inverters sit under the VDD rail as one PMOS
+strip over one NMOS strip, with gate lines running through the gap between them. The output
+inverter has two fingers on either side of D, which LVS merges into the schematic's single
+devices. PB, MARGIN and PRE_N run across the full width on Metal1, so the buses join when the
+copies abut, and the NWell, the implants and both rails do the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Label
+   * - SN
+     - Metal2, top edge
+   * - D
+     - Metal2, bottom edge
+   * - PB, MARGIN, PRE_N
+     - Metal1, left end of each bus
+   * - VDD, VSS
+     - Metal1, left end of each rail
+
+Margin bias
+-----------
+
+``layout/rom_margin.py`` draws the replica string and its mux with the core's own drawing
+routines (``draw_string`` and ``draw_strip`` from ``layout/rom_core.py``), so they have the
+core's cell pitch, diffusion lengths and mux strips. The replica string is a core string with
+fifteen stored zeros and its selected bypass at WL15, with every word line tied to VDD. The
+block is 6.80 x 18.37 um.
+
+.. image:: rom_margin_layout.png
+   :width: 30%
+
+Under the string sits the mux, whose four devices all take MARGIN or MARGIN_N. Below it a PMOS
+row under an NWell tie holds the diode, the PB reset device and the enable inverter. The diode
+is drawn as two units of the sense pull-up's size (W/L 0.50/0.50), with vertical gates like the
+pull-up, so the four pull-ups mirror one unit each at the ratio that the schematic gives. The
+schematic was split to match (``XMDIODEA`` and ``XMDIODEB`` in place of one W = 1 um device).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Label
+   * - MARGIN, PB
+     - Metal2, bottom edge
+   * - VDD
+     - Metal1, left end of the VDD rail
+   * - VSS
+     - Metal1, left end of the top rail
+
+Checks of the two blocks
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/rom_sense.toml -j 3`` and ``signoff run signoff/rom_margin.toml -j 3``
+were run in the work tree on 2026-12-24 and both ended SIGNOFF PASS: zero errors in the kit's
+KLayout deck, an LVS match, and each block's own row met at every corner with the block, the
+other drawn blocks and the core extracted (capacitance only) in the schematic periphery.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted)
+     - rom_sense
+     - rom_margin
+   * - Area (``BLOCK.area_um2``)
+     - 42.9 um2
+     - 124.9 um2
+   * - Wiring capacitance (``BLOCK.wiring_fF``)
+     - 7.9 fF
+     - 10.1 fF
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (extracted)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - rom_sense: access time over the two lone bypasses, ns (limit 6)
+     - 2.06
+     - 3.23
+     - 1.58
+     - 2.73
+     - 2.54
+   * - rom_margin: margin shift over the two lone bypasses, mV (at least 100)
+     - 152.6
+     - 120.5
+     - 201.9
+     - 143.8
+     - 122.9
+
+The PB wire between the diode and the four pull-ups is still the estimated 8 fF in
+``cells/rom_array.spice``, because it belongs to the macro's wiring and not to either block.

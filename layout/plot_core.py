@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the drawn core to a PNG through KLayout's LayoutView (run with $PYTHON_EXE)."""
+"""Plot a drawn block to a PNG through KLayout's LayoutView (run with $PYTHON_EXE)."""
 
 import argparse
 import os
@@ -26,16 +26,24 @@ def add_comment(path, text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", default="build/gds/rom_core.gds")
-    parser.add_argument("--out", default="doc/rom_core_layout.png")
+    parser.add_argument("--cell", default="rom_core")
+    parser.add_argument("--gds")
+    parser.add_argument("--out")
     parser.add_argument("--width", type=int, default=1100)
     args = parser.parse_args(argv)
+    args.gds = args.gds or f"build/gds/{args.cell}.gds"
+    args.out = args.out or f"doc/{args.cell}_layout.png"
     if not Path(args.gds).is_file():
         print(f"plot_core: {args.gds}: no such layout", file=sys.stderr)
         return 1
 
     view = lay.LayoutView()
     view.load_layout(args.gds, True)
+    layout = view.cellview(0).layout()
+    if not layout.has_cell(args.cell):
+        print(f"plot_core: {args.gds}: no cell {args.cell}", file=sys.stderr)
+        return 1
+    view.select_cell(layout.cell(args.cell).cell_index(), 0)
     view.load_layer_props(str(LAYER_PROPERTIES))
     for layer in view.each_layer():
         layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
@@ -43,7 +51,7 @@ def main(argv=None):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    box = view.cellview(0).layout().top_cell().dbbox().enlarged(0.5, 0.5)
+    box = layout.cell(args.cell).dbbox().enlarged(0.5, 0.5)
     height = round(args.width * box.height() / box.width())
 
     out = Path(args.out)
