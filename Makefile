@@ -2,7 +2,8 @@
 PYTHON ?= python3
 CODE ?= rom/code.hex
 
-STIMULUS = build/stimulus/read.inc build/stimulus/worst.inc build/stimulus/sense.inc build/stimulus/lone_bypass.inc build/stimulus/lone_bypass_twice.inc build/stimulus/standby.inc \
+STIMULUS = build/stimulus/read.inc build/stimulus/worst.inc build/stimulus/sense.inc build/stimulus/lone_bypass_twice.inc build/stimulus/block.inc \
+	build/stimulus/block_twice.inc build/stimulus/standby.inc \
 	build/stimulus/glitch.inc
 CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
@@ -72,10 +73,13 @@ build/stimulus/worst.inc: tests/cases/worst_steps.txt rimstone/stimulus.py
 build/stimulus/sense.inc: tests/cases/sense_steps.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus $< $@
 
-build/stimulus/lone_bypass.inc: tests/cases/lone_bypass_steps.txt rimstone/stimulus.py
+build/stimulus/lone_bypass_twice.inc: tests/cases/lone_bypass_steps.txt rimstone/stimulus.py
+	$(PYTHON) -m rimstone.stimulus --margin-pass $< $@
+
+build/stimulus/block.inc: tests/cases/block_steps.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus $< $@
 
-build/stimulus/lone_bypass_twice.inc: tests/cases/lone_bypass_steps.txt rimstone/stimulus.py
+build/stimulus/block_twice.inc: tests/cases/block_steps.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus --margin-pass $< $@
 
 build/stimulus/standby.inc: tests/cases/standby_steps.txt rimstone/stimulus.py

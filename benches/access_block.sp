@@ -1,4 +1,4 @@
-rimstone-rom access time over the two lone bypasses, for the configuration of one drawn block
+rimstone-rom access time over the bit 1 lone bypass, for the configuration of one drawn block
 .include $ROOT/cells/rimstone_rom.spice
 .include $ROOT/cells/rom_array.spice
 .include $ROOT/cells/rom_bist_cosim.spice
@@ -9,7 +9,7 @@ rimstone-rom access time over the two lone bypasses, for the configuration of on
 .include $ROOT/build/extracted/rom_margin.spice
 .include $ROOT/build/extracted/rom_sense.spice
 .include $ROOT/build/extracted/rom_core.spice
-.include $ROOT/build/stimulus/lone_bypass.inc
+.include $ROOT/build/stimulus/block.inc
 .include $ROOT/benches/fixture.inc
 .csparam supply={vdd}
 Vmargin margin_source 0 0

@@ -1,4 +1,4 @@
-rimstone-rom margin-mode rise of the SN-low levels, for the configuration of one drawn block
+rimstone-rom margin-mode rise of the SN-low level over the bit 1 lone bypass, for the configuration of one drawn block
 .include $ROOT/cells/rimstone_rom.spice
 .include $ROOT/cells/rom_array.spice
 .include $ROOT/cells/rom_bist_cosim.spice
@@ -9,7 +9,7 @@ rimstone-rom margin-mode rise of the SN-low levels, for the configuration of one
 .include $ROOT/build/extracted/rom_margin.spice
 .include $ROOT/build/extracted/rom_sense.spice
 .include $ROOT/build/extracted/rom_core.spice
-.include $ROOT/build/stimulus/lone_bypass_twice.inc
+.include $ROOT/build/stimulus/block_twice.inc
 .include $ROOT/benches/fixture.inc
 .csparam supply={vdd}
 Vclk clk_source 0 0

@@ -228,12 +228,19 @@ The bench read every word right at all five corners (schematic,
      - 0
      - 0
 
-The 0.2 ns case sits in the one window where the latch takes a runt set at ss. We swept the A0
-pulse width of both pulse cases in scratch copies of the bench with PRE_N and the sense nodes
-saved (schematic, run outside the project). In a runt set the OR output reaches only 0.3 to 0.8 V,
-and PRE_N dips and returns without latching, while the word line of the other address opens for a
-moment and pulls the sense node of its conducting string down. The keeper restores it. The worst
-dip left SN0 at 0.84 V at ss, 280 mV above the 563 mV trip point there, so every read held.
+The 0.2 ns case sits in the one window where the latch takes a runt set at ss. ``make
+glitch-sweep`` sweeps the A0 pulse width at ss from the settled address 14, out to 15 and back,
+with PRE_N and SN0 saved (``benches/extra.toml``, extracted core in the schematic periphery and
+sense path). In a runt set the OR output reaches only 0.3 to 0.8 V, and PRE_N dips and returns
+without latching, while the word line of the other address opens for a moment and pulls the
+sense node of its conducting string down. The keeper restores it.
+
+The recorded run (work tree, 2026-12-24) found the runt window at exactly 0.20 ns, with PRE_N
+down to 0.72 V and SN0 down to 0.867 V, 304 mV above the 563 mV trip point at ss, so every read
+held. At 0.19 ns PRE_N barely moved (1.044 V) but SN0 still dipped to 0.909 V. Pulses of 0.18 ns
+and less left both untouched, and from 0.21 ns PRE_N fell fully. The earlier sweeps on the
+schematic core, in scratch copies of the glitch bench run outside the project, found 0.18 to
+0.20 ns at ss and gave the sf, fs and ff rows of the table.
 
 .. list-table::
    :header-rows: 1
@@ -244,12 +251,12 @@ dip left SN0 at 0.84 V at ss, 280 mV above the 563 mV trip point there, so every
      - Runt set
      - Full PRE_N
      - Lowest SN0 in a runt
-   * - ss
-     - 0.1 to 0.35
-     - 0.17 ns and less
-     - 0.18 to 0.20 ns
+   * - ss (``make glitch-sweep``, extracted core)
+     - 0.10 to 0.40
+     - 0.19 ns and less
+     - 0.20 ns
      - 0.21 ns and more
-     - 0.84 V
+     - 0.867 V
    * - sf
      - 0.12 to 0.22
      - 0.14 ns and less

@@ -186,6 +186,201 @@ a bitline 1.3 fF against 6 fF and a sense node 1.4 fF against 4 fF, because Meta
 the string's end down to its mux. The 4 ns stretch goal is met at every corner on the extracted
 core, with 0.86 ns to spare at ss.
 
+The sense path and margin bias drawn
+------------------------------------
+
+With ``rom_sense`` and ``rom_margin`` drawn, every bench of ``signoff/rom.toml`` simulates both
+extracted (capacitance only) beside the extracted core, in the schematic periphery. The
+figures below are nominal (no mismatch) runs in the work tree on 2026-12-24, one thread a run.
+"Before" has the two blocks as schematics, with the diode of ``rom_margin`` already split into
+the two units that the layout draws. "After" is ``signoff sim signoff/rom.toml access sense
+margin --corner tt,ss,ff,sf,fs --samples 0`` with both blocks drawn. The access bench is the
+full deck over the worst-case steps, and the sense and margin benches are the cut decks below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Access time, ns, before
+     - 2.012
+     - 3.139
+     - 1.558
+     - 2.665
+     - 2.470
+   * - Access time, ns, after
+     - 2.058
+     - 3.230
+     - 1.584
+     - 2.726
+     - 2.536
+   * - SN-high level above the trip point, mV, before
+     - 496.3
+     - 469.8
+     - 525.7
+     - 391.2
+     - 490.1
+   * - SN-high level above the trip point, mV, after
+     - 494.7
+     - 468.6
+     - 523.9
+     - 389.8
+     - 488.9
+   * - SN-low level below the trip point, mV, before
+     - 645.1
+     - 562.5
+     - 723.8
+     - 620.2
+     - 539.8
+   * - SN-low level below the trip point, mV, after
+     - 645.1
+     - 562.3
+     - 723.8
+     - 620.0
+     - 539.8
+   * - Margin shift, mV, before
+     - 152.6
+     - 118.6
+     - 201.9
+     - 142.6
+     - 122.8
+   * - Margin shift, mV, after
+     - 152.6
+     - 120.5
+     - 201.9
+     - 143.8
+     - 122.9
+
+The drawn sense amplifier adds 7.9 fF of wiring (1.7 to 2.5 fF on each of SN, STAGE1, PB,
+PRE_N and MARGIN) and the margin bias 10.1 fF. The access time grows by 26 to 91 ps, 3% at ss,
+and the 4 ns stretch goal keeps 0.77 ns at ss. The sense levels move by less than 2 mV, and the
+margin shift by at most 1.9 mV (at ss, upward).
+
+Splitting the diode into two W = 0.5 um units (before drawing, schematic) lowered the margin
+shift at ss from 124.1 to 118.6 mV, because two narrow devices have less effective width than
+one device of twice the width. It stays 18.6 mV over its 100 mV limit there.
+
+Cut decks
+---------
+
+Each cut deck was first run beside the full deck at every corner, nominal, with the extracted
+core in the schematic periphery and the margin diode already split (work-tree runs of
+2026-12-24, one thread a run), and both gave the same worst figure. The cut sense deck keeps the
+steps to 15, 31 and 63 with their set-ups (``tests/cases/sense_steps.txt``), which hold the worst
+SN-high and SN-low levels. The cut margin and block decks keep the two lone bypasses, the steps
+to 15 and to 48 with their set-ups (``tests/cases/lone_bypass_steps.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Sense, SN-high margin, mV, full deck
+     - 496.31
+     - 469.72
+     - 525.65
+     - 391.21
+     - 490.11
+   * - Sense, SN-high margin, mV, cut deck
+     - 496.25
+     - 469.80
+     - 525.65
+     - 391.17
+     - 490.08
+   * - Sense, SN-low margin, mV, full deck
+     - 645.13
+     - 562.31
+     - 723.79
+     - 620.04
+     - 539.76
+   * - Sense, SN-low margin, mV, cut deck
+     - 645.13
+     - 562.45
+     - 723.79
+     - 620.15
+     - 539.77
+   * - Margin shift, mV, full deck
+     - 152.61
+     - 118.59
+     - 201.91
+     - 142.64
+     - 122.77
+   * - Margin shift, mV, cut deck
+     - 152.61
+     - 118.59
+     - 201.91
+     - 142.64
+     - 122.77
+   * - Access, ns, full deck (``benches/access.sp``)
+     - 2.0123
+     - 3.1394
+     - 1.5580
+     - 2.6653
+     - 2.4700
+   * - Access, ns, block deck (``benches/access_block.sp``)
+     - 2.0121
+     - 3.1406
+     - 1.5573
+     - 2.6654
+     - 2.4730
+
+The sense levels agree within 0.15 mV and the access times within 3 ps, and the worst step is
+the same in each pair (48 for access, 48 and 15 for the margin shift). The cut sense deck halves
+the transient (67 s to 35 s of CPU at sf) and leaves the 11 s trip-point sweep as it was. The cut
+margin deck takes 89 s at tt and 110 s at ss against 206 s and 278 s, and the block deck 50 s
+and 65 s against 105 s and 137 s.
+
+The block configurations were then cut once more, to the bit 1 lone bypass alone
+(``tests/cases/block_steps.txt``), which set the worst figure at every corner of the two-step
+runs. The pairs below ran with ``rom_sense`` and ``rom_margin`` drawn (``signoff run
+signoff/BLOCK.toml --only spec -j 1``, work tree, 2026-12-24). The rom_sense configuration's
+access deck is the same file as rom_core's and gave the same one-step figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - rom_core access, ns, two steps
+     - 2.0563
+     - 3.2315
+     - 1.5838
+     - 2.7262
+     - 2.5361
+   * - rom_core access, ns, one step
+     - 2.0564
+     - 3.2310
+     - 1.5840
+     - 2.7264
+     - 2.5369
+   * - rom_margin margin shift, mV, two steps
+     - 152.63
+     - 120.53
+     - 201.90
+     - 143.84
+     - 122.93
+   * - rom_margin margin shift, mV, one step
+     - 152.63
+     - 120.49
+     - 201.91
+     - 143.84
+     - 122.93
+
+The access times agree within 0.8 ps and the margin shifts within 0.04 mV. One step took 106 s
+of CPU for the five corners of rom_core's access row and 179 s for rom_margin's margin row.
+
 Crossings of supply and temperature
 -----------------------------------
 
