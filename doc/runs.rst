@@ -338,6 +338,14 @@ the transient (67 s to 35 s of CPU at sf) and leaves the 11 s trip-point sweep a
 margin deck takes 89 s at tt and 110 s at ss against 206 s and 278 s, and the block deck 50 s
 and 65 s against 105 s and 137 s.
 
+The sense rows take 10 mismatch samples at each corner, and a sample can move the worst level
+to another step, so the sense cut was also run beside the full deck with ``--samples 10`` at
+sf and fs (the same draws for both decks, with ``rom_sense`` and ``rom_margin`` drawn). The
+worst SN-high level was 372.94 mV in both (sf, sample 6) and the worst SN-low level 525.6 mV in
+both (fs, sample 2), and the ranges over the samples agreed within 0.07 mV (sf: 372.94 to
+397.61 mV against 372.94 to 397.64 mV SN high, 605.68 to 620.75 mV against 605.68 to 620.78 mV
+SN low; fs: 470.78 to 495.32 mV against 470.76 to 495.32 mV, 525.60 to 541.57 mV in both).
+
 The block configurations were then cut once more, to the bit 1 lone bypass alone
 (``tests/cases/block_steps.txt``), which set the worst figure at every corner of the two-step
 runs. The pairs below ran with ``rom_sense`` and ``rom_margin`` drawn (``signoff run
@@ -380,6 +388,16 @@ access deck is the same file as rom_core's and gave the same one-step figures.
 
 The access times agree within 0.8 ps and the margin shifts within 0.04 mV. One step took 106 s
 of CPU for the five corners of rom_core's access row and 179 s for rom_margin's margin row.
+
+Set-up on a fresh machine
+-------------------------
+
+``make read`` was run in a fresh clone (at the commit that moved the access and model faults)
+with an empty HOME and, first on PATH, a Python 3.11 venv that held no package of
+``requirements.txt`` (``import gdstk`` failed in it). The make installed the packages into that
+venv through ``build/requirements.stamp``, drew and extracted the three blocks, routed the
+self-test logic and read the 64 words at tt with 0 bit errors and 121.66 uW. The run took about
+nine minutes of wall time beside other runs.
 
 Crossings of supply and temperature
 -----------------------------------
@@ -441,7 +459,10 @@ Mismatch
 --------
 
 ``make mismatch JOBS=3`` ran the sense bench with 100 fixed-seed mismatch samples at sf (worst
-SN high) and at fs (worst SN low), extracted core. The margin in sigma is (mean - 150 mV) / sigma.
+SN high) and at fs (worst SN low). The first run had the extracted core in a schematic sense
+path on the full sense deck. The second (work tree, 2026-12-24) had ``rom_sense`` and
+``rom_margin`` drawn and extracted too, on the cut sense deck. The margin in sigma is (mean -
+150 mV) / sigma.
 
 .. list-table::
    :header-rows: 1
@@ -476,9 +497,36 @@ SN high) and at fs (worst SN low), extracted core. The margin in sigma is (mean 
      - 7.31
      - 504.9
      - 52.1
+   * - sf, drawn sense path
+     - SN high above trip
+     - 383.5
+     - 8.93
+     - 349.6
+     - 26.1
+   * - sf, drawn sense path
+     - SN low below trip
+     - 610.9
+     - 6.27
+     - 593.8
+     - 73.5
+   * - fs, drawn sense path
+     - SN high above trip
+     - 482.7
+     - 8.23
+     - 451.4
+     - 40.4
+   * - fs, drawn sense path
+     - SN low below trip
+     - 530.6
+     - 6.32
+     - 513.8
+     - 60.2
 
 The smallest margin of the 200 samples is the SN-high level at sf, 366.2 mV above the trip
-point, and its mean lies 35.7 sigma above the 150 mV limit. The sigma and the worst are
+point in the first run and 349.6 mV in the second, and its mean lies 35.7 and 26.1 sigma above
+the 150 mV limit. The means moved by less than 2 mV, as the nominal levels did when the blocks
+were drawn. The sigmas differ by up to 2.3 mV between the runs. The second run changed both the
+netlist and the deck, so the two runs do not tell those causes apart. The sigma and the worst are
 signoff's own over the 100 samples, and ``make mismatch`` takes the mean from the samples' post
 logs.
 
