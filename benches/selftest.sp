@@ -26,16 +26,20 @@ CPASS pass 0 20f
 set num_threads=1
 
 * The fixture holds TEST and RST_N low. We raise TEST from power-up and release RST_N at
-* 22 ns, so the first enabled edge is the one at 25 ns and DONE rises at its 65th.
+* 22 ns, so the first enabled edge is the one at 25 ns and DONE rises at its 65th. TEST falls
+* at 681 ns with RST_N still high, so DONE and PASS must fall through the output gates and
+* not through a reset.
 let release = 22n
 let release_end = 22.1n
-alter @vtest[pwl] = [ 0 $&supply 1u $&supply ]
+let test_fall = 681n
+let test_fall_end = 681.1n
+alter @vtest[pwl] = [ 0 $&supply $&test_fall $&supply $&test_fall_end 0 ]
 alter @vrst[pwl] = [ 0 0 $&release 0 $&release_end $&supply ]
 
-save v(clk) v(rst_n) v(done) v(pass) v(d0) v(d1) v(d2) v(d3)
-tran 10p 680n 0 100p
+save v(clk) v(rst_n) v(test) v(done) v(pass) v(d0) v(d1) v(d2) v(d3)
+tran 10p 685n 0 100p
 set wr_singlescale
 set wr_vecnames
-wrdata selftest.txt v(clk) v(rst_n) v(done) v(pass) v(d0) v(d1) v(d2) v(d3)
+wrdata selftest.txt v(clk) v(rst_n) v(test) v(done) v(pass) v(d0) v(d1) v(d2) v(d3)
 .endc
 .end

@@ -223,12 +223,14 @@ Self-test
 ---------
 
 rom_bist holds an address counter BA and a 16-bit MISR (x^16 + x^12 + x^5 + 1, seed all ones,
-D[3:0] added into the four lowest stages). With TEST high, BA drives the address buffers in
-place of A[5:0], and CLK reaches the logic.
+D[3:0] added into the four lowest stages). It runs on its own supply VDD_BIST behind a PMOS
+header that TEST switches on. With TEST high, BA drives the address buffers in place of A[5:0],
+and CLK reaches the logic.
 
 #. Hold RST_N low. Reset parks BA at 63 and clears DONE and PASS.
-#. Set MARGIN, and raise TEST.
-#. Release RST_N at least 1 ns after and at least 2 ns before a rising CLK.
+#. Set MARGIN, and raise TEST. VDD_BIST rises while the logic is held in reset.
+#. Release RST_N no earlier than 10 ns after TEST rises, and at least 1 ns after and at least
+   2 ns before a rising CLK.
 #. The first rising CLK steps BA to 0, so word 0 follows a change of all six address bits and
    a full precharge. Each following clock loads the word that BA has addressed for the last
    cycle into the MISR and steps BA, so each word has one 10 ns cycle to settle.
@@ -237,22 +239,35 @@ place of A[5:0], and CLK reaches the logic.
 
 Every run starts with RST_N low while TEST is high, and TEST and MARGIN change only while
 RST_N is low, because only a reset returns the logic to its start. A second run without a reset
-never starts (DONE stays high and PASS keeps the first result), and a run that loses TEST in
-its middle takes an unsettled word when TEST returns. ``tb/test_rom_bist.py`` runs both cases
-in logic simulation.
+never starts (DONE stays high and PASS keeps the first result). **DONE and PASS are valid only
+while TEST is high.** With TEST low the header is off, the logic loses its state, and gates on
+VDD hold both pins at 0. A run that loses TEST in its middle wakes in an unknown state when TEST
+returns and must start again with a reset. ``tb/test_rom_bist.py`` runs both cases in logic
+simulation.
+
+The wake bench runs the routed logic behind its header at every corner, releases RST_N after
+the 10 ns and sees BA step from 63 to 0 and on with DONE and PASS low. The wait covers the
+settling of VDD_BIST at ss, the slowest corner, where it comes within 2% of VDD 5.0 ns after
+TEST. While the self-test runs, VDD_BIST droops at most 26.2 mV below VDD, at ff, and at most
+18.3 mV at ss, sf and fs (routed self-test netlist, ``signoff sim signoff/rom.toml wake``, one
+run a corner). ``doc/selftest_supply.rst`` has the header's design and every corner.
 
 The selftest bench runs rom_bist's RTL in d_cosim on the transistor-level macro from power-up,
 with A at 0 and TEST high, at every corner, and PASS rises at each (0 failures at every
-corner, extracted core, sign-off run). The cocotb
+corner, extracted core, sign-off run). The bench now ends by lowering TEST, and its measure fails
+unless DONE and PASS then read 0 at the pins (0.000 V at tt, ``signoff sim signoff/rom.toml
+selftest --corner tt``, drawn blocks extracted). The cocotb
 bench (7 tests, 0 failures, logic) adds a clean run, three runs with a planted data error after a reset, a run
 in margin mode and the two misuse cases, and the reset test finds no unknown output after
 reset in the RTL, its synthesised netlist and its routed netlist.
 
-The logic is routed with sg13g2_stdcell by the stock OpenROAD flow at 100 MHz, with a 5% derate,
-on the kit's slow and fast Liberty corners. The sign-off run found no routing violation, a setup
-slack of 0.416 ns and a hold slack of 0.068 ns at the slow corner, and 1.006 ns and 0.089 ns at
-the fast corner. The block holds 109 cells, 25 of them flip-flops, and its free rows are filled
-with sg13g2_fill_1 and sg13g2_fill_2 only, because the decap fillers leak.
+The logic is routed with sg13g2_stdcell by the stock OpenROAD flow at 100 MHz on the kit's slow
+and fast Liberty corners, with a late derate of 10% that covers 30 mV of droop on VDD_BIST below
+the slow Liberty's 1.08 V. The flow bench found no routing violation, a setup slack of 0.384 ns
+and a hold slack of 0.136 ns at the slow corner, and 0.991 ns and 0.091 ns at the fast corner
+(``signoff sim signoff/rom.toml flow``). The block holds 112 cells besides its fillers, 25 of
+them flip-flops. Its free rows are filled with the decap fillers, which hold VDD_BIST up at each
+clock edge and leak nothing in standby behind the header.
 
 Area
 ----

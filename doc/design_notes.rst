@@ -86,3 +86,20 @@ hold delay cell remains. The self-test then took 0.94 uA in the same deck, and t
 bench gave 1.85 uA for the macro, of which 0.99 uA flowed into rom_bist (a copy of that run's
 deck with a 0 V source in the self-test's supply). The flip-flops alone exceed the plan's share,
 so the reserve of the standby budget carries the rest.
+
+Self-test supply drooping at ff
+-------------------------------
+
+The header was first sized against the droop at ss, sf and fs only, where the flow's slow
+Liberty sits at the supply. With 60 um of header and the decap fillers behind it, the wake
+bench gave 23.7 mV at sf but 35.3 mV at ff and 28.1 mV at tt, against the 30 mV row at every
+corner (routed self-test netlist, ``signoff sim signoff/rom.toml wake``, one run a corner). The
+cells switch fastest at ff, so each clock edge draws its charge in less time, and the fillers
+alone could not hold it. Widening the header to reach 30 mV at ff would have taken about 90 um
+and 0.1 uA more standby current, which the 1.2 uA target could not spare over its mismatch
+samples.
+
+The fix is a gate capacitor inside rom_bist_switch, 24 sg13_lv_nmos units of 5 x 5 um on
+VDD_BIST. Behind the header it leaks nothing in standby. In scratch copies of the wake bench,
+the droop at ff fell from 35.3 mV to 31.6, 28.7, 26.2 and 24.1 mV for 8, 16, 24 and 32 units,
+and at ss from 20.8 to 15.9 mV with 24 units. We took 24 units.

@@ -37,8 +37,9 @@ export DONT_BUFFER_PORTS = 1
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
-# The decap fillers leak about 0.4 uA at the fast corner, so we fill with plain cells only.
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# Decap fillers hold VDD_BIST up at each clock edge, and behind the header their leakage is
+# not seen in standby.
+export FILL_CELLS = sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 sg13g2_fill_1
 
 export OR_SEED = 7
 export NUM_CORES ?= 3

@@ -5,8 +5,12 @@ set clk_period 10.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
+# The slow Liberty is at 1.08 V, the supply itself at ss, sf and fs, and VDD_BIST droops below it
+# behind the header (23.7 mV at worst, sf, in the wake bench, whose row allows 30 mV). A cell slows
+# by about 1.5% for every 10 mV, so the late derate adds 4.5% for the allowed 30 mV to the 5%,
+# rounded up to 10%.
 set_timing_derate -early 0.95
-set_timing_derate -late 1.05
+set_timing_derate -late 1.10
 
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]

@@ -1,4 +1,4 @@
-"""Measures of the read, access, sense, margin, glitch and selftest benches, taken from their wrdata files."""
+"""Measures of the read, access, sense, margin, glitch, selftest and wake benches, taken from their wrdata files."""
 
 import argparse
 import os
@@ -249,18 +249,31 @@ def pulse_dips(waveform, cases, vdd):
     return dips
 
 
+TEST_LOW_READ = 2e-9   # DONE and PASS after TEST falls
+FINISHED_BEFORE_FALL = 0.5e-9
+RESET_ADDRESS = 63
+WAKE_STEPS = 4   # enabled clocks a wake run must show
+SAMPLE_BEFORE_EDGE = 0.2e-9
+SETTLED_SHARE = 0.02
+
+
+def rising_edges(waveform, name, level, start, stop):
+    return [edge for edge in waveform.crossings(name, level, start, stop)
+            if waveform.at(name, min(edge + 1e-9, stop)) > level]
+
+
 def selftest_failures(waveform, words, vdd):
     """Failures of one self-test run: each word that D does not hold at its capturing clock edge,
-    a DONE that does not rise between the 65th and 66th enabled edges or does not stay high, and
-    a PASS that is high before DONE or low at the end."""
+    a DONE that does not rise between the 65th and 66th enabled edges or does not stay high while
+    TEST does, a PASS that is high before DONE or low before TEST falls, and a DONE or PASS that
+    does not read 0 at the pins once TEST has fallen."""
     half = vdd / 2
     start, stop = waveform.time[0], waveform.time[-1]
     releases = waveform.crossings("v(rst_n)", half, start, stop)
     if not releases:
         raise MeasureError("RST_N never rose")
     release = releases[0]
-    edges = [edge for edge in waveform.crossings("v(clk)", half, release, stop)
-             if waveform.at("v(clk)", min(edge + 1e-9, stop)) > half]
+    edges = rising_edges(waveform, "v(clk)", half, release, stop)
     words_read = len(words)
     if len(edges) < words_read + 2:
         raise MeasureError(f"{len(edges)} rising CLK edges after reset, the run needs {words_read + 2}")
@@ -272,25 +285,96 @@ def selftest_failures(waveform, words, vdd):
         report.append((f"word {address:2d}", word, shown, bool(wrong)))
 
     done_edge, after = edges[words_read], edges[words_read + 1]
-    rises = [rise for rise in waveform.crossings("v(done)", half, start, stop)
-             if waveform.at("v(done)", min(rise + 1e-9, stop)) > half]
-    done_late = waveform.at("v(done)", stop) / vdd
+    falls = [fall for fall in waveform.crossings("v(test)", half, done_edge, stop)
+             if waveform.at("v(test)", min(fall + 1e-9, stop)) < half]
+    if not falls:
+        raise MeasureError("TEST never fell after the run")
+    test_fall = falls[0]
+    if stop - test_fall < TEST_LOW_READ:
+        raise MeasureError(f"the run ends {(stop - test_fall) * 1e9:.2f} ns after TEST falls, "
+                           f"DONE and PASS are read {TEST_LOW_READ * 1e9:.0f} ns after")
+    finished = test_fall - FINISHED_BEFORE_FALL
+
+    rises = rising_edges(waveform, "v(done)", half, start, test_fall)
+    done_late = waveform.at("v(done)", finished) / vdd
     done_ok = len(rises) == 1 and done_edge < rises[0] < after and done_late >= HIGH_BAND
     failures += not done_ok
     report.append(("DONE", None, f"rose at {', '.join(f'{rise * 1e9:.2f}' for rise in rises) or 'no time'} ns, "
                    f"expected between {done_edge * 1e9:.2f} and {after * 1e9:.2f} ns", not done_ok))
 
     early = waveform.at("v(pass)", done_edge - PERIOD / 2) / vdd
-    late = waveform.at("v(pass)", stop) / vdd
+    late = waveform.at("v(pass)", finished) / vdd
     pass_ok = early <= LOW_BAND and late >= HIGH_BAND
     failures += not pass_ok
-    report.append(("PASS", None, f"{early * vdd:.3f} V before DONE, {late * vdd:.3f} V at the end", not pass_ok))
+    report.append(("PASS", None, f"{early * vdd:.3f} V before DONE, {late * vdd:.3f} V before TEST falls", not pass_ok))
+
+    read_at = test_fall + TEST_LOW_READ
+    done_off, pass_off = (waveform.at(name, read_at) / vdd for name in ("v(done)", "v(pass)"))
+    off_ok = done_off <= LOW_BAND and pass_off <= LOW_BAND
+    failures += not off_ok
+    report.append(("TEST low", None, f"DONE {done_off * vdd:.3f} V, PASS {pass_off * vdd:.3f} V", not off_ok))
     return failures, report
+
+
+def wake_steps(waveform, vdd):
+    """Steps of the self-test logic after it wakes behind its header. BA must read 63 just before
+    the first rising CLK after the release of RST_N and 0, 1, 2 and on just before each later
+    one, and DONE and PASS must stay low from TEST rising to the end: (BA steps wrong, report)."""
+    half = vdd / 2
+    start, stop = waveform.time[0], waveform.time[-1]
+    tests = rising_edges(waveform, "v(test)", half, start, stop)
+    releases = rising_edges(waveform, "v(rst_n)", half, start, stop)
+    if not tests:
+        raise MeasureError("TEST never rose")
+    if not releases or releases[0] < tests[0]:
+        raise MeasureError("RST_N must rise after TEST")
+    edges = rising_edges(waveform, "v(clk)", half, releases[0], stop)
+    reads = [edge - SAMPLE_BEFORE_EDGE for edge in edges]
+    if len(reads) < WAKE_STEPS + 1:
+        raise MeasureError(f"{len(reads)} rising CLK edges after the release, the run needs {WAKE_STEPS + 1}")
+
+    wrong_steps, report = 0, []
+    for index, time in enumerate(reads):
+        expected = RESET_ADDRESS if index == 0 else index - 1
+        levels = [waveform.at(f"v(ba{bit})", time) / vdd for bit in range(ADDRESS_BITS)]
+        bits = [None if LOW_BAND < level < HIGH_BAND else int(level >= HIGH_BAND) for level in levels]
+        flags = [waveform.at(name, time) / vdd for name in ("v(done)", "v(pass)")]
+        right = bits == [(expected >> bit) & 1 for bit in range(ADDRESS_BITS)] and max(flags) <= LOW_BAND
+        wrong_steps += not right
+        shown = "".join("x" if bit is None else str(bit) for bit in reversed(bits))
+        report.append(f"{time * 1e9:6.2f} ns: BA {shown}, expected {expected:06b}, "
+                      f"DONE {flags[0] * vdd:.3f} V, PASS {flags[1] * vdd:.3f} V" + ("" if right else " <"))
+
+    awake = [index for index, time in enumerate(waveform.time) if time >= tests[0]]
+    highest = max(max(waveform.signal(name)[index] for index in awake) for name in ("v(done)", "v(pass)"))
+    if highest / vdd > LOW_BAND:
+        wrong_steps += 1
+        report.append(f"DONE or PASS rose to {highest:.3f} V after TEST <")
+    return wrong_steps, report
+
+
+def wake_supply(waveform, vdd):
+    """Time from TEST at half supply until VDD_BIST first comes within 2% of VDD, and the worst
+    droop of VDD_BIST below VDD from the release of RST_N to the end, in seconds and volts."""
+    half = vdd / 2
+    start, stop = waveform.time[0], waveform.time[-1]
+    tests = rising_edges(waveform, "v(test)", half, start, stop)
+    releases = rising_edges(waveform, "v(rst_n)", half, start, stop)
+    if not tests or not releases:
+        raise MeasureError("TEST or RST_N never rose")
+    supply, switched = waveform.signal("v(vdd)"), waveform.signal("v(vdd_bist)")
+    gap = [outer - inner for outer, inner in zip(supply, switched)]
+    settled = [time for time, difference in zip(waveform.time, gap)
+               if time >= tests[0] and difference <= SETTLED_SHARE * vdd]
+    if not settled:
+        raise MeasureError("VDD_BIST never came within 2% of VDD")
+    running = [difference for time, difference in zip(waveform.time, gap) if time >= releases[0]]
+    return settled[0] - tests[0], max(running)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["read", "access", "sense", "margin", "glitch", "glitch-sweep", "selftest"])
+    parser.add_argument("bench", choices=["read", "access", "sense", "margin", "glitch", "glitch-sweep", "selftest", "wake"])
     parser.add_argument("case_file", nargs="?")
     parser.add_argument("--code", default="rom/code.hex")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -308,6 +392,15 @@ def main(argv=None):
                 line = f"{what}: " + (shown if expected is None else f"expected {expected:04b} read {shown}")
                 print(line + (" <" if wrong else ""))
             print(f"failures = {failures}")
+            return 0
+        if args.bench == "wake":
+            waveform = Waveform(folder / "wake.txt")
+            wrong_steps, report = wake_steps(waveform, args.vdd)
+            settle, droop = wake_supply(waveform, args.vdd)
+            print("\n".join(report))
+            print(f"VDD_BIST within 2% of VDD {settle * 1e9:.2f} ns after TEST")
+            print(f"ba_steps_wrong = {wrong_steps}")
+            print(f"droop_mv = {droop * 1e3:.2f}")
             return 0
         if args.case_file is None:
             raise MeasureError(f"the {args.bench} bench needs its case file")

@@ -17,10 +17,32 @@ module bist_harness (
 );
 
   logic [5:0] address;
+  logic       bist_done;
+  logic       bist_pass;
 
-  // clock gate (sg13g2_and2_1) and address select of the macro
+  // clock gate, address select and output gates of the macro (sg13g2_and2_1 with TEST)
   assign gated_clk = clk & test;
   assign address   = test ? ba : a;
+  assign done      = bist_done & test;
+  assign pass      = bist_pass & test;
+
+  // TEST switches the self-test's supply, so its state is lost while TEST is low and stays
+  // unknown after TEST returns, until the next reset
+  always @(test) begin
+    if (test !== 1'b1) begin
+      force bist.ba      = 'x;
+      force bist.running = 'x;
+      force bist.misr    = 'x;
+      force bist.done    = 'x;
+      force bist.pass    = 'x;
+    end else begin
+      release bist.ba;
+      release bist.running;
+      release bist.misr;
+      release bist.done;
+      release bist.pass;
+    end
+  end
 
   rom_behavioural rom (
     .address,
@@ -35,8 +57,8 @@ module bist_harness (
     .rst_n,
     .d,
     .ba,
-    .done,
-    .pass
+    .done(bist_done),
+    .pass(bist_pass)
   );
 
 endmodule

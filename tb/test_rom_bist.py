@@ -156,38 +156,27 @@ async def test_dropped_mid_run(dut):
 
     # TEST falls and rises with CLK low, so the gate passes no partial pulse.
     await FallingEdge(dut.clk)
-    held = bench.outputs()
-    held_misr = bench.inner_misr()
     dut.test.value = 0
-    edges_before = bench.enabled_edges
     for clock in range(8):
         await RisingEdge(dut.clk)
         await ReadOnly()
         assert str(dut.gated_clk.value) == "0", f"gated clock high with TEST low at clock {clock + 1}"
-        assert bench.outputs() == held, f"TEST low, clock {clock + 1}: BA, DONE, PASS = {bench.outputs()}"
-        assert bench.inner_misr() == held_misr, f"TEST low, clock {clock + 1}: MISR moved"
-    assert bench.enabled_edges == edges_before
+        pins = (str(dut.done.value), str(dut["pass"].value))
+        assert pins == ("0", "0"), f"TEST low, clock {clock + 1}: DONE, PASS = {pins}"
+        assert not set(str(dut.bist.misr.value)) <= {"0", "1"}, f"TEST low, clock {clock + 1}: MISR still known"
 
-    # The address select goes back to BA with TEST, and the next clock comes 5 ns later, before the
-    # word of BA has settled. The logic goes on counting, but its MISR takes an unsettled word.
+    # Without a reset the logic wakes in an unknown state and never reaches a valid PASS.
     await FallingEdge(dut.clk)
     dut.test.value = 1
-    await RisingEdge(dut.gated_clk)
-    await ReadOnly()
-    assert str(dut.d.value) != f"{bench.words[held[0]]:04b}", "the word of BA was already there after TEST returned"
-    bench.enabled_edges += 1
-    while True:
+    for clock in range(RUN_CLOCKS + 5):
         await RisingEdge(dut.gated_clk)
         await ReadOnly()
-        bench.enabled_edges += 1
-        if str(dut.done.value) == "1":
-            break
-        assert bench.enabled_edges < RUN_CLOCKS, "DONE late after TEST returned"
-    assert bench.enabled_edges == RUN_CLOCKS, f"DONE after {bench.enabled_edges} enabled clocks"
-    assert known(dut.ba, "BA") == LAST_ADDRESS
-    passed = str(dut["pass"].value)
-    assert passed != "1", "PASS high after a run that TEST interrupted"
-    dut._log.info(f"after TEST returned: DONE on enabled clock {bench.enabled_edges}, PASS = {passed}")
+        assert str(dut["pass"].value) != "1", f"PASS high {clock + 1} clocks after TEST returned without a reset"
+    dut._log.info(f"TEST returned without a reset: DONE = {dut.done.value}, PASS = {dut['pass'].value}")
+
+    await bench.reset()
+    await bench.run()
+    assert bench.outputs() == (LAST_ADDRESS, 1, 1), f"run after the reset: BA, DONE, PASS = {bench.outputs()}"
 
 
 @cocotb.test()

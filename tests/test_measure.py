@@ -318,9 +318,10 @@ def edge_signal(events, initial):
 
 
 def selftest_waveform(tmp_path, words=SELFTEST_WORDS, flips=(), done_edge=65, pass_end=True, pass_early=False,
-                      stop=680e-9, release=22e-9):
+                      stop=685e-9, release=22e-9, test_fall=681e-9, forced=True):
     """A self-test run: CLK rises at 5 ns + k*10 ns, each enabled edge steps the address, D
-    settles 6 ns later (after the falling edge), and DONE and PASS rise 0.1 ns after done_edge."""
+    settles 6 ns later (after the falling edge), DONE and PASS rise 0.1 ns after done_edge, and
+    TEST falls at test_fall, after which the pins read 0 when forced."""
     edges = [5e-9 + index * PERIOD for index in range(int(stop / PERIOD) + 1)]
     enabled = [edge for edge in edges if edge > release]
     clock = []
@@ -334,19 +335,24 @@ def selftest_waveform(tmp_path, words=SELFTEST_WORDS, flips=(), done_edge=65, pa
     finish = [] if done_edge is None or done_edge > len(enabled) else [(enabled[done_edge - 1] + 0.1e-9, VDD)]
     done = finish
     passed = finish if pass_end else []
+    test = [] if test_fall is None else [(test_fall, 0.0)]
+    if forced and test_fall is not None:
+        done = [event for event in done if event[0] < test_fall] + [(test_fall + 0.1e-9, 0.0)]
+        passed = [event for event in passed if event[0] < test_fall] + [(test_fall + 0.1e-9, 0.0)]
     functions = [edge_signal([event for event in clock if event[0] >= 0], 0.0),
                  edge_signal([(release, VDD)], 0.0),
+                 edge_signal(test, VDD),
                  edge_signal(done, 0.0),
                  edge_signal(passed, VDD if pass_early else 0.0)]
     functions += [edge_signal(events, 0.0) for events in data]
-    names = ["v(clk)", "v(rst_n)", "v(done)", "v(pass)", "v(d0)", "v(d1)", "v(d2)", "v(d3)"]
+    names = ["v(clk)", "v(rst_n)", "v(test)", "v(done)", "v(pass)", "v(d0)", "v(d1)", "v(d2)", "v(d3)"]
     return write_waveform(tmp_path / "selftest.txt", names, functions, stop, step=SELFTEST_STEP)
 
 
 def test_selftest_clean_run_has_no_failures(tmp_path):
     failures, report = measure.selftest_failures(selftest_waveform(tmp_path), SELFTEST_WORDS, VDD)
     assert failures == 0
-    assert len(report) == 66
+    assert len(report) == 67
 
 
 def test_selftest_counts_each_wrong_word_once(tmp_path):
@@ -376,6 +382,20 @@ def test_selftest_pass_low_or_stale_fails(tmp_path, pass_end, pass_early):
     waveform = selftest_waveform(tmp_path, pass_end=pass_end, pass_early=pass_early)
     failures, _ = measure.selftest_failures(waveform, SELFTEST_WORDS, VDD)
     assert failures == 1
+
+
+def test_selftest_pins_must_read_low_once_test_falls(tmp_path):
+    waveform = selftest_waveform(tmp_path, forced=False)
+    failures, report = measure.selftest_failures(waveform, SELFTEST_WORDS, VDD)
+    assert failures == 1
+    assert [what for what, _, _, wrong in report if wrong] == ["TEST low"]
+
+
+def test_selftest_needs_test_to_fall_before_the_end(tmp_path):
+    with pytest.raises(MeasureError, match="TEST never fell"):
+        measure.selftest_failures(selftest_waveform(tmp_path, test_fall=None), SELFTEST_WORDS, VDD)
+    with pytest.raises(MeasureError, match="ns after TEST falls, DONE and PASS are read"):
+        measure.selftest_failures(selftest_waveform(tmp_path, test_fall=684e-9), SELFTEST_WORDS, VDD)
 
 
 def test_selftest_short_or_resetless_run_fails(tmp_path):
@@ -433,3 +453,77 @@ def test_sweep_without_precharge_column_fails(tmp_path):
     waveform = write_waveform(tmp_path / "bare.wave", ["sn0"], [lambda t: VDD], 40e-9, step=50e-12)
     with pytest.raises(MeasureError, match="no column pre_n"):
         measure.pulse_dips(waveform, cases, VDD)
+
+
+WAKE_TEST, WAKE_RELEASE = 3e-9, 13e-9
+WAKE_STOP = 56e-9
+
+
+def wake_waveform(tmp_path, addresses=(63, 0, 1, 2, 3), droop=0.025, flag_pulse=None, release=WAKE_RELEASE):
+    """A wake run: VDD_BIST ramps from 3.1 to 4.1 ns after TEST, BA holds 63 from 4.5 ns and
+    takes the next of addresses 0.5 ns after each rising CLK from the release on, VDD_BIST dips
+    by droop at 26 ns, and DONE pulses to VDD at flag_pulse."""
+    edges = [5e-9 + index * PERIOD for index in range(int(WAKE_STOP / PERIOD) + 1)]
+    clock = []
+    for edge in edges:
+        clock += [(edge - 25e-12, VDD), (edge + 5e-9 - 25e-12, 0.0)]
+    enabled = [edge for edge in edges if edge > release]
+    moves = [(4.5e-9, addresses[0])] + [(edge + 0.5e-9, address) for edge, address in zip(enabled, addresses[1:])]
+    address_bits = [edge_signal([(at, VDD * ((address >> bit) & 1)) for at, address in moves], 0.0)
+                    for bit in range(6)]
+    supply = edge_signal([(WAKE_TEST + 0.1e-9, VDD - 0.3), (WAKE_TEST + 0.6e-9, VDD - 0.1), (WAKE_TEST + 1.1e-9, VDD),
+                          (26e-9, VDD - droop), (26.2e-9, VDD)], 0.0)
+    flags = [] if flag_pulse is None else [(flag_pulse, VDD), (flag_pulse + 0.3e-9, 0.0)]
+    functions = [lambda t: VDD, supply, edge_signal([(WAKE_TEST, VDD)], 0.0), edge_signal([(release, VDD)], 0.0),
+                 edge_signal(clock, 0.0), *address_bits, edge_signal(flags, 0.0), edge_signal([], 0.0)]
+    names = ["v(vdd)", "v(vdd_bist)", "v(test)", "v(rst_n)", "v(clk)"] + [f"v(ba{bit})" for bit in range(6)] + \
+        ["v(done)", "v(pass)"]
+    return write_waveform(tmp_path / "wake.txt", names, functions, WAKE_STOP)
+
+
+def test_wake_clean_run_steps_right(tmp_path):
+    waveform = wake_waveform(tmp_path)
+    wrong, report = measure.wake_steps(waveform, VDD)
+    assert wrong == 0
+    assert len(report) == 5
+    settle, droop = measure.wake_supply(waveform, VDD)
+    assert droop == pytest.approx(0.025, abs=1e-4)
+    # within 24 mV of VDD on its last step, at 4.138 ns, and TEST is at half supply at 3.025 ns
+    assert settle == pytest.approx(1.113e-9, abs=0.02e-9)
+
+
+def test_wake_droop_ignores_the_wake_itself(tmp_path):
+    _, droop = measure.wake_supply(wake_waveform(tmp_path, droop=0.0), VDD)
+    assert droop == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("addresses, expected", [((63, 0, 2, 1, 3), 2), ((0, 0, 1, 2, 3), 1), ((63, 1, 2, 3, 4), 4)])
+def test_wake_counts_each_wrong_step(tmp_path, addresses, expected):
+    wrong, report = measure.wake_steps(wake_waveform(tmp_path, addresses=addresses), VDD)
+    assert wrong == expected
+    assert sum(line.endswith("<") for line in report) == expected
+
+
+def test_wake_counts_a_flag_that_pulses(tmp_path):
+    wrong, report = measure.wake_steps(wake_waveform(tmp_path, flag_pulse=31e-9), VDD)
+    assert wrong == 1
+    assert report[-1].startswith("DONE or PASS rose")
+
+
+def test_wake_fails_on_a_short_or_resetless_run(tmp_path):
+    with pytest.raises(MeasureError, match="rising CLK edges after the release"):
+        measure.wake_steps(wake_waveform(tmp_path, release=33e-9), VDD)
+    with pytest.raises(MeasureError, match="RST_N must rise after TEST"):
+        measure.wake_steps(wake_waveform(tmp_path, release=2e-9), VDD)
+
+
+def test_wake_cli_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
+    assert measure.main(["wake", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "no such waveform" in capsys.readouterr().err
+    (tmp_path / "wake.txt").write_text("time v(vdd) v(vdd_bist)\n0 1.2 0\n1e-9 1.2\n2e-9 1.2 1.2\n")
+    assert measure.main(["wake", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert ":3: 2 columns" in capsys.readouterr().err
+    wake_waveform(tmp_path)
+    assert measure.main(["wake", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-2:] == ["ba_steps_wrong = 0", "droop_mv = 25.00"]

@@ -77,20 +77,21 @@ data output can pulse low during the precharge of a read, also when its bit stay
 sampled 6 ns after the last address change.
 
 To run the self-test, hold RST_N low, set MARGIN (low for a normal read, high for a margin
-read), raise TEST, then release RST_N at least 1 ns after and at least 2 ns before a rising CLK.
-The first clock steps the inner address from 63 to 0, each clock reads one word, and DONE rises
-on the 65th clock after the release, 650 ns at 100 MHz, with PASS high if the signature of the
-64 words matches. Every run starts this way, and RST_N must be low whenever TEST or MARGIN
-changes.
+read), raise TEST, then release RST_N no earlier than 10 ns after TEST rises, and at least 1 ns
+after and at least 2 ns before a rising CLK. TEST switches on the self-test's own supply, and the
+wait lets it settle. The first clock steps the inner address from 63 to 0, each clock reads one
+word, and DONE rises on the 65th clock after the release, 650 ns at 100 MHz, with PASS high if
+the signature of the 64 words matches. Every run starts this way, and RST_N must be low whenever
+TEST or MARGIN changes. DONE and PASS are valid only while TEST is high. With TEST low the
+self-test's supply is off, and both pins read 0.
 
 What happens otherwise, as the cocotb bench (`tb/test_rom_bist.py`, logic simulation) shows:
 
 - A second run without a reset between never starts. DONE stays high, the inner address stays
   at 63, and PASS keeps the first run's result, so an error in the second run is never seen.
-- TEST dropped in mid-run stops the logic where it is. When TEST returns, counting goes on, but
-  the first clock comes 5 ns after the address select has switched back, so the word it takes
-  has not settled: PASS is unknown in the logic simulation and would be wrong on silicon. Reset
-  and run again.
+- TEST dropped in mid-run switches the self-test's supply off, so the logic loses its state and
+  DONE and PASS fall to 0. When TEST returns, the logic wakes in an unknown state, so PASS means
+  nothing until a reset. Reset and run again.
 - TEST raised or lowered while CLK is high, with RST_N high, lets the clock gate pass a short
   pulse. No bench covers that case, and the rule above keeps RST_N low then.
 
