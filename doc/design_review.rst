@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reading it against the specification, and the
-faults found were fixed in the plan. A second reading later added three cases (S1 to S3), and a review of the first
-landing four more (L1 to L4). Each
+faults found were fixed in the plan. A second reading later added three cases (S1 to S3), a review of the first
+landing four more (L1 to L4), and a review of the self-test landing eight more (P1 to P4, and M1
+to M4 for the plan's new parts). Each
 row gives the failing case, its severity, the fix, and the test or run that covers it. A row
 whose cover is a part not yet built says so, and that part stands in ``signoff/pending``.
 
@@ -144,3 +145,69 @@ whose cover is a part not yet built says so, and that part stands in ``signoff/p
        window (0.18 to 0.20 ns there), PRE_N dips only to 0.69 V, and SN0 falls to 0.84 V,
        still 280 mV above the trip point, before the keeper restores it.
      - glitch bench at every corner (glitch_read); ``make crossings``
+   * - P1
+     - Standby at ff was 1.85 uA, and 1.87 to 1.90 uA over 10 mismatch samples, against 2 uA.
+       The idle self-test took 0.99 uA of it.
+     - serious
+     - rom_bist sits on VDD_BIST behind rom_bist_switch (a 60 um sg13_lv_pmos header driven
+       from TEST), and DONE and PASS reach the pins through AND2 gates with TEST. Standby at ff
+       fell to 1.078 uA nominal (header with its decap) and 1.065 to 1.116 uA over 10 samples
+       (header alone), under the 1.2 uA target, so the decoder and the ATD kept their channel
+       lengths (``doc/selftest_supply.rst``).
+     - standby bench (standby_current); ``--samples 10`` at ff, recorded
+   * - P2
+     - With the header the self-test powers up on every TEST rise, which d_cosim cannot show.
+     - serious
+     - The wake bench holds the routed gate netlist behind the header: TEST rises with RST_N low,
+       RST_N is released 10 ns later (the datasheet's wait), and BA must read 63, then 0 to 3,
+       with DONE and PASS low.
+     - wake bench at every corner (wake_steps)
+   * - P3
+     - CI took about 223 CPU-minutes, over a 200-minute budget, before any block was drawn.
+     - serious
+     - ``.ci/run`` prints its CPU time. The sense deck is cut to the steps of its worst levels,
+       the margin deck to the two lone bypasses, the block decks to one, the access and model
+       faults run on the block decks, and ``make check`` runs the configurations side by side.
+       Every cut ran beside its full deck first, recorded in ``doc/runs.rst``.
+     - ``.ci/run``'s printed wall and CPU time
+   * - P4
+     - The glitch bench's runt window came from a sweep outside the project, and the core GDS
+       differed on every build.
+     - minor
+     - ``make glitch-sweep`` sweeps the A0 pulse width at ss, with a recorded run (runt window
+       0.20 ns, ``doc/periphery.rst``). Every GDS is written with a fixed timestamp.
+     - ``make glitch-sweep``; ``tests/test_layout_core.py`` and the two block tests build the
+       GDS twice and compare the bytes
+   * - M1
+     - The flow's slow Liberty is at 1.08 V, the supply at ss, sf and fs, so any droop behind the
+       header runs the logic below its characterised voltage, and a 100 ohm header would droop
+       0.12 V.
+     - serious
+     - The droop is held to 30 mV at every corner by the 60 um header, the decap fillers behind
+       it and 600 um2 of gate decap in rom_bist_switch, and the flow's late derate grew from 5%
+       to 10%. The worst droop is 26.2 mV at ff and 18.3 mV at sf.
+     - wake bench at every corner (wake_droop); flow bench slacks with the 10% derate
+   * - M2
+     - Six block configurations on the full access deck would add about 41 CPU-minutes to a
+       budget that was already over.
+     - serious
+     - The block configurations run one step through their block (the bit 1 lone bypass), after
+       runs beside the two-step and full decks at every corner gave the same figures.
+     - ``.ci/run``'s printed CPU time
+   * - M3
+     - With the header, TEST falling loses the self-test's state, yet the cocotb bench asserted
+       that the logic holds it.
+     - minor
+     - DONE and PASS are valid only while TEST is high (README and datasheet). The cocotb
+       wrapper makes the state unknown while TEST is low, and the selftest bench ends with TEST
+       falling and fails unless DONE and PASS then read 0.
+     - cocotb bench (logic_bench); selftest bench at every corner (selftest)
+   * - M4
+     - rom_margin is idle while MARGIN is low, so an access row judges nothing it does, and its
+       mirror with the sense pull-ups meets only through the macro's PB wire.
+     - minor
+     - rom_margin's configuration judges the margin shift (rom_margin_shift). The diode is drawn
+       as two units of the pull-up's size in the pull-up's orientation. The margin bench on the
+       assembled macro at ss and fs with 20 mismatch samples waits for the macro
+       (drawn_macro in ``signoff/pending``).
+     - rom_margin configuration (rom_margin_shift); the macro's margin run, not yet made

@@ -42,6 +42,25 @@ class Drawing:
         low, high = min(x0, x1), max(x0, x1)
         self.rect(METAL2, low - 0.10, y - 0.10, high + 0.10, y + 0.10)
 
+    def tie_row(self, left, right, y, rail):
+        """Substrate tie from left to right under a VSS rail, a contact every 0.8 um."""
+        self.rect(PSD, left, y - 0.30, right, y + 0.30)
+        self.rect(ACTIV, left + 0.20, y - 0.20, right - 0.20, y + 0.20)
+        x = left + 0.50
+        while x < right - 0.55:
+            self.contact(x, y)
+            x += 0.80
+        self.rect(METAL1, left, rail[0], right, rail[1])
+
+    def well_tie(self, left, right, y):
+        """NWell tie from left to right along a VDD line, a contact every 0.8 um."""
+        self.rect(ACTIV, left + 0.30, y - 0.15, right - 0.30, y + 0.15)
+        x = left + 0.50
+        while x < right - 0.55:
+            self.contact(x, y)
+            x += 0.80
+        self.rect(METAL1, left, y - 0.14, right, y + 0.14)
+
     def label(self, layer, text, x, y):
         pin = PIN[layer]
         self.rect(pin, x - 0.08, y - 0.08, x + 0.08, y + 0.08)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from rimstone.codefile import BITS, CELLS, STRINGS, CodeFileError, read_code, string_contents  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import ACTIV, CONT, GATPOLY, METAL1, METAL2, NWELL, PSD, Drawing, write_gds  # noqa: E402
+from drawing import ACTIV, GATPOLY, METAL1, METAL2, NWELL, PSD, Drawing, write_gds  # noqa: E402
 
 # array
 CELL_PITCH = 0.50     # word line pitch, so gate pads of neighbouring rows keep Gat.b
@@ -138,17 +138,6 @@ def draw_mux(drawing, bit):
     drawing.label(METAL2, f"SN{bit}", centre, BOTTOM + 0.10)
 
 
-def draw_tie_row(drawing, y, rail):
-    """Substrate tie across the core under a VSS rail."""
-    drawing.rect(PSD, LEFT, y - 0.30, RIGHT, y + 0.30)
-    drawing.rect(ACTIV, LEFT + 0.20, y - 0.20, RIGHT - 0.20, y + 0.20)
-    x = LEFT + 0.50
-    while x < RIGHT - 0.55:
-        drawing.contact(x, y)
-        x += 0.80
-    drawing.rect(METAL1, LEFT, rail[0], RIGHT, rail[1])
-
-
 def draw_core(words, name="rom_core"):
     drawing = Drawing(name)
     for index, bits in enumerate(string_contents(words)):
@@ -177,17 +166,12 @@ def draw_core(words, name="rom_core"):
     drawing.rect(NWELL, LEFT, STRIP_N2 + GATE_W + 0.40, RIGHT, STRIP_N1 - 0.40)
     for bottom in (STRIP_P1, STRIP_P2):
         drawing.rect(PSD, -0.40, bottom - 0.30, RIGHT - 1.20, bottom + GATE_W + 0.30)
-    drawing.rect(ACTIV, LEFT + 0.30, VDD_Y - 0.15, RIGHT - 0.30, VDD_Y + 0.15)
-    x = LEFT + 0.50
-    while x < RIGHT - 0.55:
-        drawing.contact(x, VDD_Y)
-        x += 0.80
-    drawing.rect(METAL1, LEFT, VDD_Y - 0.14, RIGHT, VDD_Y + 0.14)
+    drawing.well_tie(LEFT, RIGHT, VDD_Y)
     drawing.label(METAL1, "VDD", LEFT + 0.20, VDD_Y)
 
     # VSS: string ends and top ties, bottom ties, joined at the right edge
-    draw_tie_row(drawing, TOP_TIE_Y, TOP_RAIL)
-    draw_tie_row(drawing, BOTTOM_TIE_Y, BOTTOM_RAIL)
+    drawing.tie_row(LEFT, RIGHT, TOP_TIE_Y, TOP_RAIL)
+    drawing.tie_row(LEFT, RIGHT, BOTTOM_TIE_Y, BOTTOM_RAIL)
     join = RIGHT - 0.40
     drawing.rect(METAL2, join - 0.15, BOTTOM_RAIL[0] + 0.105, join + 0.15, TOP_RAIL[0] + 0.845)
     for rail in (TOP_RAIL, BOTTOM_RAIL):

@@ -148,17 +148,6 @@ def draw_bias(drawing):
                  ROW_Y + ENABLE_P_W / 2 + 0.30)
 
 
-def draw_tie_row(drawing, y, rail):
-    """Substrate tie across the block under a VSS rail."""
-    drawing.rect(PSD, LEFT, y - 0.30, RIGHT, y + 0.30)
-    drawing.rect(ACTIV, LEFT + 0.20, y - 0.20, RIGHT - 0.20, y + 0.20)
-    x = LEFT + 0.50
-    while x < RIGHT - 0.55:
-        drawing.contact(x, y)
-        x += 0.80
-    drawing.rect(METAL1, LEFT, rail[0], RIGHT, rail[1])
-
-
 def draw_margin(name="rom_margin"):
     drawing = Drawing(name)
     draw_replica(drawing)
@@ -166,16 +155,11 @@ def draw_margin(name="rom_margin"):
 
     # NWell, tied along the VDD rail
     drawing.rect(NWELL, LEFT, NWELL_BOTTOM, RIGHT, NWELL_TOP)
-    drawing.rect(ACTIV, LEFT + 0.30, VDD_Y - 0.15, RIGHT - 0.30, VDD_Y + 0.15)
-    x = LEFT + 0.50
-    while x < RIGHT - 0.55:
-        drawing.contact(x, VDD_Y)
-        x += 0.80
-    drawing.rect(METAL1, LEFT, VDD_Y - 0.14, RIGHT, VDD_Y + 0.14)
+    drawing.well_tie(LEFT, RIGHT, VDD_Y)
 
     # VSS: string end and top ties, bottom ties, joined at the right edge
-    draw_tie_row(drawing, TOP_TIE_Y, TOP_RAIL)
-    draw_tie_row(drawing, BOTTOM_TIE_Y, BOTTOM_RAIL)
+    drawing.tie_row(LEFT, RIGHT, TOP_TIE_Y, TOP_RAIL)
+    drawing.tie_row(LEFT, RIGHT, BOTTOM_TIE_Y, BOTTOM_RAIL)
     bottom_middle, top_middle = sum(BOTTOM_RAIL) / 2, sum(TOP_RAIL) / 2
     drawing.rect(METAL2, VSS_JOIN_X - 0.15, bottom_middle - 0.355, VSS_JOIN_X + 0.15, top_middle + 0.355)
     for middle in (bottom_middle, top_middle):
