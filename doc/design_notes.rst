@@ -103,3 +103,19 @@ The fix is a gate capacitor inside rom_bist_switch, 24 sg13_lv_nmos units of 5 x
 VDD_BIST. Behind the header it leaks nothing in standby. In scratch copies of the wake bench,
 the droop at ff fell from 35.3 mV to 31.6, 28.7, 26.2 and 24.1 mV for 8, 16, 24 and 32 units,
 and at ss from 20.8 to 15.9 mV with 24 units. We took 24 units.
+
+Model bench losing its operating point at ss
+--------------------------------------------
+
+With rom_margin drawn, the clean-clone CI run of 2026-12-24 failed one row: the model bench
+at ss stopped because ngspice found no operating point for its block deck (gmin and source
+stepping and the transient fallback all failed, at an inner node of the model's own 15-cell
+string). The same deck with rom_margin's schematic in place of its extraction converged, so the
+extracted replica string's junction areas were enough to tip a deck that was already marginal at
+-40 C; at ff gmin stepping had been failing too, rescued by the transient fallback.
+
+The block deck now carries ``rshunt=1e12``, a 1 Tohm shunt from every node to ground. The model
+bench then converged at every corner without falling back, and at tt, ff, sf and fs it printed
+the same figures to the last digit as the CI run without the shunt (``signoff sim
+signoff/rom.toml model --corner tt,ss,ff,sf,fs``). At ss the model's access time came within
+1.47% of the transistors', and its margin shift was 120.8 mV against 120.44 mV on transistors.

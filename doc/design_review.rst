@@ -151,9 +151,8 @@ whose cover is a part not yet built says so, and that part stands in ``signoff/p
      - serious
      - rom_bist sits on VDD_BIST behind rom_bist_switch (a 60 um sg13_lv_pmos header driven
        from TEST), and DONE and PASS reach the pins through AND2 gates with TEST. Standby at ff
-       fell to 1.078 uA nominal (header with its decap) and 1.065 to 1.116 uA over 10 samples
-       (header alone), under the 1.2 uA target, so the decoder and the ATD kept their channel
-       lengths (``doc/selftest_supply.rst``).
+       fell to 1.078 uA nominal and 1.066 to 1.119 uA over 10 samples, under the 1.2 uA target,
+       so the decoder and the ATD kept their channel lengths (``doc/selftest_supply.rst``).
      - standby bench (standby_current); ``--samples 10`` at ff, recorded
    * - P2
      - With the header the self-test powers up on every TEST rise, which d_cosim cannot show.

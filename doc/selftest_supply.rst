@@ -256,14 +256,17 @@ schematic periphery, routed self-test netlist as transistors):
 
    * - Run
      - Standby current
-   * - ``signoff sim signoff/rom.toml standby --corner ff``
-     - 1.076 uA
-   * - the same with ``--samples 10``
-     - 1.065 to 1.116 uA
+   * - ``signoff sim signoff/rom.toml standby --corner ff``, header with its decap
+     - 1.078 uA
+   * - the same with ``--samples 10`` (sigma 0.017 uA)
+     - 1.066 to 1.119 uA
+   * - header without the decap, nominal and 10 samples
+     - 1.076 uA, 1.065 to 1.116 uA
    * - before the header, nominal and 10 samples
      - 1.85 uA, 1.87 to 1.90 uA
 
-The crossing run above splits the 1.076 uA into the address buffers (0.25 uA), the decoder (0.33 uA),
+The runs with the decap are from the work tree on 2026-12-24, VDD_BIST sitting at 21 mV. The
+crossing run above (without the decap) splits the 1.076 uA into the address buffers (0.25 uA), the decoder (0.33 uA),
 the ATD (0.19 uA), the header (0.20 uA), the sense amplifiers (0.08 uA) and about 0.03 uA for
 the clock gate, the output gates, rom_margin and the core. The header alone reaches the 1.2 uA
 target, so the decoder and the ATD keep their channel lengths.

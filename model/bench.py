@@ -119,7 +119,10 @@ X15T sn_t vdd 0 gate_t model_chain15
 XT sn_t pre_t 0 vdd d_t vdd 0 rom_sense
 CDT d_t 0 20f
 
-.options reltol=1e-4 method=gear
+* With the margin bias drawn, the first operating point failed at ss (-40 C) in the long
+* conducting strings. A 1e12 ohm shunt on every node lets it converge and moves no current
+* that the model reads by more than a picoampere.
+.options reltol=1e-4 method=gear rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
