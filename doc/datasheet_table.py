@@ -13,9 +13,10 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
-# signoff tags a run of the macro "schematic" because its periphery is, while its core is the
-# drawn one extracted; a command's figures are tagged "configured" and say what they judge here
-CIRCUIT_TAG = {"schematic": "extracted core"}
+# signoff tags a run of the macro "schematic" because its periphery is, while the core, the
+# sense amplifiers and the margin bias are drawn and extracted; a command's figures are tagged
+# "configured" and say what they judge here
+CIRCUIT_TAG = {"schematic": "extracted blocks"}
 COMMAND_TAG = {"logic_": "logic", "flow_": "routed logic", "rule_": "layout"}
 
 

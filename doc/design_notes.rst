@@ -110,9 +110,9 @@ Model bench losing its operating point at ss
 With rom_margin drawn, the clean-clone CI run of 2026-12-24 failed one row: the model bench
 at ss stopped because ngspice found no operating point for its block deck (gmin and source
 stepping and the transient fallback all failed, at an inner node of the model's own 15-cell
-string). The same deck with rom_margin's schematic in place of its extraction converged, so the
-extracted replica string's junction areas were enough to tip a deck that was already marginal at
--40 C; at ff gmin stepping had been failing too, rescued by the transient fallback.
+string). The same deck with rom_margin's schematic in place of its extraction converged. The extraction holds the same devices in another order and with other junction
+areas, and that was enough to tip a deck that was already marginal at -40 C. At ff gmin stepping
+had been failing too, rescued by the transient fallback.
 
 The block deck now carries ``rshunt=1e12``, a 1 Tohm shunt from every node to ground. The model
 bench then converged at every corner without falling back, and at tt, ff, sf and fs it printed

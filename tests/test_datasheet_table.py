@@ -63,7 +63,7 @@ def test_worst_sample_and_no_corner_rows(tmp_path):
     assert lines[start + 7] == "     - routed logic"
     start = lines.index("   * - access_time")
     assert lines[start + 3] == "     - 3.1"
-    assert lines[start + 7] == "     - extracted core"
+    assert lines[start + 7] == "     - extracted blocks"
 
 
 def test_missing_figure_fails(tmp_path):
