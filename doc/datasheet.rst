@@ -8,9 +8,9 @@ precharges the four selected sense nodes, and the word appears on D[3:0] within 
 corner. The macro reads random addresses at 100 MHz. A margin-read pin shows weak strings to a
 tester, and a built-in self-test walks all 64 words and checks their signature.
 
-Every figure on this page names its run and its netlist: *extracted* is the drawn core after
-Magic extraction (capacitance only) inside the hand-written periphery and sense amplifiers,
-which stay schematic; *schematic* is the generated core netlist with estimated wire loads;
+Every figure on this page names its run and its netlist: *extracted* is the drawn core, sense
+amplifiers and margin bias after Magic extraction (capacitance only) inside the hand-written
+periphery, which stays schematic; *schematic* is the generated core netlist with estimated wire loads;
 *model* is ``model/rom_model.py`` on block figures simulated at the same corner; *logic* is
 simulation of the self-test logic without supply or process. ``doc/runs.rst`` holds the runs.
 
@@ -146,9 +146,9 @@ Performance
 -----------
 
 The table holds every bound row of the specification at every corner where it applies, from
-``signoff run signoff/rom.toml`` in the clean-clone ``.ci/run`` of 2026-12-24. Each figure is the worst of its runs at that corner (for the sense rows, of ten
-fixed-seed mismatch samples). "extracted" marks a figure of the macro with the drawn core
-extracted, "none" a row that runs no circuit (the logic benches and the flow, once each).
+``signoff run signoff/rom.toml`` in the clean-clone ``.ci/run`` of 2026-12-25. Each figure is the worst of its runs at that corner (for the sense rows, of ten
+fixed-seed mismatch samples). "extracted blocks" marks a figure of the macro with the drawn
+core, sense amplifiers and margin bias extracted, "none" a row that runs no circuit (the logic benches and the flow, once each).
 
 .. include:: datasheet_rows.rst
 
@@ -160,60 +160,62 @@ The model row compares the model's access time with the transistors' for the sam
 
    * - Corner
      - Model (ns)
-     - Transistors, extracted core (ns)
+     - Transistors, extracted (ns)
      - Error
    * - tt
-     - 2.037
-     - 1.948
-     - 4.54%
+     - 2.087
+     - 1.992
+     - 4.79%
    * - ss
-     - 3.066
-     - 3.036
-     - 0.97%
+     - 3.171
+     - 3.125
+     - 1.47%
    * - ff
-     - 1.600
-     - 1.510
-     - 5.96%
+     - 1.629
+     - 1.534
+     - 6.22%
    * - sf
-     - 2.653
-     - 2.582
-     - 2.77%
+     - 2.720
+     - 2.641
+     - 2.96%
    * - fs
-     - 2.506
-     - 2.389
-     - 4.88%
+     - 2.582
+     - 2.453
+     - 5.25%
 
 .. image:: access_corners.png
    :width: 80%
 
 The plot shows the access time of the worst transition at each corner from three netlists: the
-generated core without wire loads (``make plots``, schematic), the drawn core extracted (the
+generated core without wire loads (``make plots``, schematic), the drawn blocks extracted (the
 sign-off run) and the model (the model bench of the sign-off run). All three stay under 4 ns,
 the stretch goal, at every corner.
 
 .. image:: sense_spread.png
    :width: 80%
 
-Each dot is one mismatch sample of the sense bench in the sign-off run, extracted core. The
-smallest SN-high margin is 373.0 mV (sf, sample 7) and the smallest SN-low margin 523.4 mV
-(fs, sample 1), against 150 mV.
+Each dot is one mismatch sample of the sense bench in the sign-off run, extracted. The
+smallest SN-high margin is 372.9 mV (sf, sample 6) and the smallest SN-low margin 525.6 mV
+(fs, sample 2), against 150 mV.
 
 Power and standby
 -----------------
 
-Reading 64 words in random order at 100 MHz draws 121.0 uW from the supply at tt (limit
-600 uW), extracted core, sign-off run. With the addresses static, MARGIN low, TEST low and CLK
-running at 100 MHz, the macro draws 1.85 uA at ff, 1.32 V and 85 C (limit 2 uA). The
-self-test logic is part of that current, as the kit's transistor-level cells of its routed
-netlist with the fill cells. It takes 0.99 uA of it, measured in a copy of the standby deck with a 0 V source in its supply. CLK reaches the self-test
-only through an sg13g2_and2_1 opened by TEST, so a running CLK costs nothing in standby.
+Reading 64 words in random order at 100 MHz draws 121.7 uW from the supply at tt (limit
+600 uW), extracted, sign-off run. With the addresses static, MARGIN low, TEST low and CLK
+running at 100 MHz, the macro draws 1.078 uA at ff, 1.32 V and 85 C (limit 2 uA), sign-off
+run, and 1.066 to 1.119 uA over 10 mismatch samples (``doc/selftest_supply.rst``). The
+self-test logic sits behind its header, which is off with TEST low and leaks 0.20 uA of that
+current. The routed netlist is simulated as the kit's transistor-level cells with its fill
+cells. CLK reaches the self-test only through an sg13g2_and2_1 opened by TEST, so a running CLK
+costs nothing in standby.
 
 Margin read
 -----------
 
 With MARGIN high the keepers are off and each sense node carries a PMOS pull-up mirrored from a
 replica string in rom_margin at about half its current. A conducting string then holds its
-sense node higher, by at least 100 mV at every corner (124.1 mV at ss at its worst corner, the
+sense node higher, by at least 100 mV at every corner (120.4 mV at ss at its worst corner, the
 margin row above), so a string with a weak cell reads wrong in margin mode before it reads
 wrong in normal mode. A tester reads every word once with MARGIN low and once with MARGIN high,
 at the same 100 MHz, or runs the self-test in both modes. Margin mode draws the replica's current
@@ -254,9 +256,8 @@ run a corner). ``doc/selftest_supply.rst`` has the header's design and every cor
 
 The selftest bench runs rom_bist's RTL in d_cosim on the transistor-level macro from power-up,
 with A at 0 and TEST high, at every corner, and PASS rises at each (0 failures at every
-corner, extracted core, sign-off run). The bench now ends by lowering TEST, and its measure fails
-unless DONE and PASS then read 0 at the pins (0.000 V at tt, ``signoff sim signoff/rom.toml
-selftest --corner tt``, drawn blocks extracted). The cocotb
+corner, extracted, sign-off run). The bench ends by lowering TEST, and its measure fails unless
+DONE and PASS then read 0 at the pins, which they did at every corner of the same run. The cocotb
 bench (7 tests, 0 failures, logic) adds a clean run, three runs with a planted data error after a reset, a run
 in margin mode and the two misuse cases, and the reset test finds no unknown output after
 reset in the RTL, its synthesised netlist and its routed netlist.
@@ -273,9 +274,12 @@ Area
 ----
 
 The drawn core, the 16 x 16 array with its four tree muxes, measures 28.2 x 20.9 um, 588.5 um2
-or 2.30 um2 a bit (layout, ``signoff run signoff/rom_core.toml``). The periphery and the sense
-amplifiers are not drawn. The routed self-test logic takes a die of 117.3 x 117.3 um, with
-2123 um2 of cells at 33% utilization (``make flow``).
+or 2.30 um2 a bit (layout, ``signoff run signoff/rom_core.toml``). A sense amplifier takes
+6.40 x 6.70 um, the width of one mux group, so the four sit side by side under the core, and
+the margin bias takes 6.80 x 18.37 um (``signoff run signoff/rom_sense.toml`` and
+``rom_margin.toml``). The address buffers, the decoder, the ATD and the self-test header are not
+drawn yet, nor is the macro assembled. The routed self-test logic takes a die of 117.3 x
+117.3 um, with 2163 um2 of cells at 33% utilization before the fillers (``make flow``).
 
 Code file and views
 -------------------

@@ -2,20 +2,29 @@ Recorded runs
 =============
 
 Every figure of the macro here comes from ngspice 45 with the kit's models, and is tagged by
-its netlist. "Extracted core" is the drawn core after Magic extraction (capacitance only) inside
-the hand-written periphery and sense amplifiers, which stay schematic. "Schematic core" is the
-generated core netlist with its estimated wire loads (0.2 fF/um) in the same periphery.
-"Layout" figures are read from the drawn GDS.
+its netlist. "Extracted" is the drawn core, and since the sense path was drawn also the sense
+amplifiers and the margin bias, after Magic extraction (capacitance only) inside the
+hand-written periphery, which stays schematic. "Extracted core" marks older runs in which only
+the core was drawn. "Schematic core" is the generated core netlist with its estimated wire loads
+(0.2 fF/um) in the same periphery. "Layout" figures are read from the drawn GDS.
 
-The sign-off figures come from ``signoff run signoff/rom.toml`` and ``signoff run
-signoff/rom_core.toml`` in ``.ci/run`` on a clean clone with an empty HOME on 2026-12-24, at the
-commit that moved the access and glitch benches to reltol 1e-3 (the run that the datasheet
-names). Both ended SIGNOFF PASS, and ``signoff/pending`` holds only the 32-cell string. The CI
-run took 2383 s of wall time on 8 cores: 1697 s for rom.toml's spec check, 496 s for its three
-faults, and the rest for the build, the tests and rom_core.toml. That is inside the 45-minute
-bound and over the 30-minute aim. The clean-clone run before it, with access and glitch still at
-1e-4, took 2504 s. The figures of the standby share, the self-test's cells and the model fault's
-model bench come from scratch runs named where they stand.
+The sign-off figures come from ``make check`` in ``.ci/run`` on a clean clone with an empty HOME
+on 2026-12-25 (the run that the datasheet names), which runs ``signoff run`` on
+``signoff/rom.toml``, ``rom_core.toml``, ``rom_sense.toml`` and ``rom_margin.toml`` side by
+side. All four ended SIGNOFF PASS, and ``signoff/pending`` holds the 32-cell string and the
+blocks not drawn yet. The CI run took 1144 s of wall time and 7995 s (133 minutes) of CPU on 8
+cores, inside the 30-minute aim and the 200-minute budget. rom.toml's spec check took 1077 s
+of wall time, the three block configurations 85 to 122 s each for their spec check, and the
+faults 1 to 93 s each. The lock check reads ``../shared/lock``, which a clone outside the
+workspace does not have, so it was N/A there; ``signoff lock`` in the work tree passed (9 of 9
+locked files).
+
+The CI run before it, on the commit before the model bench's shunt, ended SIGNOFF FAIL on
+rom.toml alone, because the model bench found no operating point at ss (``doc/design_notes.rst``),
+in 1369 s of wall time and 149 minutes of CPU. The clean-clone run at the self-test landing,
+with only the core drawn, took 2383 s and about 223 minutes of CPU. The figures of the standby
+share, the self-test's cells and the model fault's model bench come from scratch runs named
+where they stand.
 
 Sign-off figures
 ----------------
@@ -26,46 +35,65 @@ the run's values) holds every bound row at every corner. The figures that it doe
 .. list-table::
    :header-rows: 1
 
-   * - Figure (extracted core)
+   * - Figure (extracted)
      - tt
      - ss
      - ff
      - sf
      - fs
    * - Access time, ns (limit 6, stretch 4)
-     - 2.01
-     - 3.14
-     - 1.56
-     - 2.67
-     - 2.47
+     - 2.058
+     - 3.230
+     - 1.584
+     - 2.726
+     - 2.536
    * - Margin-mode rise of the worst SN-low level, mV (at least 100)
-     - 160.9
-     - 124.1
-     - 214.2
-     - 152.7
-     - 128.8
+     - 152.6
+     - 120.4
+     - 201.9
+     - 143.8
+     - 122.9
    * - Model access time, ns (model bench, worst step 14 to 15)
-     - 2.037
-     - 3.066
-     - 1.600
-     - 2.653
-     - 2.506
-   * - Transistor access time of that step, ns (same run)
-     - 1.948
-     - 3.036
-     - 1.510
+     - 2.087
+     - 3.171
+     - 1.629
+     - 2.720
      - 2.582
-     - 2.389
+   * - Transistor access time of that step, ns (same run)
+     - 1.992
+     - 3.125
+     - 1.534
+     - 2.641
+     - 2.453
+   * - Droop of VDD_BIST, mV (our own row, at most 30)
+     - 21.27
+     - 15.87
+     - 26.23
+     - 18.32
+     - 17.65
+   * - Access time of rom_core's and rom_sense's configurations, ns (one step)
+     - 2.056
+     - 3.232
+     - 1.584
+     - 2.727
+     - 2.537
+   * - Margin shift of rom_margin's configuration, mV (one step)
+     - 152.6
+     - 120.5
+     - 201.9
+     - 143.8
+     - 122.9
 
-Supply power at tt over the 64-word read was 121.0 uW against 600 uW. Standby current at ff,
-1.32 V, 85 C, with CLK running and TEST low, was 1.85 uA against 2 uA, with the routed self-test
-logic as transistors. Over 50 runs (5 corners, 10 mismatch samples each) the worst SN-high level
-sat 373.0 mV above its own first inverter's trip point (sf, sample 7), and the worst SN-low
-level 523.4 mV below it (fs, sample 1). The limit is 150 mV for both. Every read, margin read,
-glitch read and self-test run gave 0 errors at every corner.
+Supply power at tt over the 64-word read was 121.7 uW against 600 uW. Standby current at ff,
+1.32 V, 85 C, with CLK running and TEST low, was 1.078 uA against 2 uA, with the routed
+self-test logic as transistors behind its header. Over 50 runs (5 corners, 10 mismatch samples
+each) the worst SN-high level sat 372.9 mV above its own first inverter's trip point (sf,
+sample 6), and the worst SN-low level 525.6 mV below it (fs, sample 2). The limit is 150 mV
+for both. Every read, margin read, glitch read, self-test run and wake gave 0 errors at every
+corner.
 
 The model bench's transistor access time is that of the model's worst step alone, from the
-first address pin at half supply, so it sits 0.05 to 0.10 ns under the access bench's figure,
+first address pin at half supply, so it sits 0.05 to 0.11 ns under the access bench's figure,
 which takes the last data crossing over every step.
 
 Self-test and its logic
@@ -77,9 +105,12 @@ Self-test and its logic
    * - Figure
      - Result
      - Run
-   * - selftest.failures, every corner
+   * - selftest.failures, every corner, DONE and PASS at 0 after TEST falls
      - 0
-     - sign-off run, rom_bist RTL in d_cosim on the macro, extracted core
+     - sign-off run, rom_bist RTL in d_cosim on the macro, extracted
+   * - wake.ba_steps_wrong, every corner
+     - 0
+     - sign-off run, routed logic behind its header
    * - bist_bench.failures (7 tests)
      - 0
      - sign-off run, cocotb on Icarus, logic
@@ -89,23 +120,24 @@ Self-test and its logic
    * - flow.route_violations
      - 0
      - sign-off run, routed logic
-   * - Setup and hold slack, slow corner, ns
-     - 0.416, 0.068
+   * - Setup and hold slack, slow corner, ns, 10% late derate
+     - 0.384, 0.136
      - sign-off run, routed logic
    * - Setup and hold slack, fast corner, ns
-     - 1.006, 0.089
+     - 0.991, 0.091
      - sign-off run, routed logic
-   * - Self-test share of the standby current at ff
-     - 0.99 of 1.85 uA
-     - a copy of the sign-off standby deck with a 0 V source in the self-test's supply
-       (scratch run, not in CI)
+   * - Header's share of the standby current at ff
+     - 0.20 of 1.076 uA
+     - a copy of the standby deck with a 0 V source in each block's supply, before the
+       header's decap (scratch run, not in CI, ``doc/selftest_supply.rst``)
 
-The self-test's cells, each type alone on its own supply in an operating point at ff with
-RST_N low (a scratch deck of the typed-out netlist, not in CI), drew 0.94 uA, 0.50 uA of it in
-the 25 flip-flops. ``doc/design_notes.rst`` gives how the flow settings brought the first
-routed netlist's 1.11 uA down.
+Before the header, the self-test took 0.99 of the 1.85 uA at ff, and its cells, each type alone
+on its own supply in an operating point at ff with RST_N low (a scratch deck of the typed-out
+netlist, not in CI), drew 0.94 uA, 0.50 uA of it in the 25 flip-flops. ``doc/design_notes.rst``
+gives how the flow settings brought the first routed netlist's 1.11 uA down, and
+``doc/selftest_supply.rst`` how the header took the rest away.
 
-The planted faults were caught in the same run, in 496 s of wall time for the three:
+The planted faults were caught in the same run, each in its own configuration:
 
 .. list-table::
    :header-rows: 1
@@ -116,16 +148,21 @@ The planted faults were caught in the same run, in 496 s of wall time for the th
    * - fault_logic, the x^12 tap one stage low
      - logic_bench
      - 7 of 7 tests failed (logic)
-   * - fault_circuit_model, the margin pull-up typed at 0.15 um
-     - margin_shift
-     - 48.8, 33.2, 67.7, 43.9 and 38.8 mV at tt, ss, ff, sf and fs (extracted core), all
-       under 100 mV. The model bench on a patched copy at tt (scratch run, not in
-       CI) moved the model's pull-up current from 9.49 to 3.17 uA and its margin shift from
-       165.3 to 55.2 mV
+   * - fault_circuit_model, the margin pull-up typed and drawn at 0.15 um
+     - rom_margin_shift (rom_margin.toml, one-step deck)
+     - 46.4, 32.0, 64.2, 41.6 and 37.1 mV at tt, ss, ff, sf and fs (extracted), all under
+       100 mV. On the full margin deck and the schematic sense path, an earlier sign-off run
+       gave 48.8, 33.2, 67.7, 43.9 and 38.8 mV. The model bench on a patched copy at tt
+       (scratch run, not in CI, schematic sense path) moved the model's pull-up current from
+       9.49 to 3.17 uA and its margin shift from 165.3 to 55.2 mV
    * - fault_circuit_access, the precharge stretch inverter at 5 um
-     - access_time
-     - 5.67, 7.00, 5.06, 7.35 and 5.97 ns at tt, ss, ff, sf and fs (extracted core), over 6 ns
-       at ss and sf
+     - core_access_time (rom_core.toml, one-step deck)
+     - 5.71, 7.10, 5.09, 7.41 and 6.04 ns at tt, ss, ff, sf and fs (extracted), over 6 ns at
+       ss, sf and fs. On the full access deck an earlier sign-off run gave 5.67, 7.00, 5.06,
+       7.35 and 5.97 ns
+   * - fault_layout, cell 7 of string 5 drawn against the code file
+     - lvs (rom_core.toml)
+     - 181 NMOS in the layout against 180 in the schematic
 
 The drawn core
 --------------
@@ -721,3 +758,19 @@ In the work tree, ``signoff run signoff/rom.toml -j 6``, with the sense and marg
 still at 1e-4 and two more cores busy with other runs, took 62 minutes of wall time and 312
 minutes of CPU (spec check 2803 s, faults 918 s), and ``signoff run signoff/rom_core.toml -j 2``
 beside it took 8.6 minutes. Both ended SIGNOFF PASS.
+
+CPU budget
+~~~~~~~~~~
+
+``.ci/run`` prints the user and system time of every process it waited for. On the clean
+clone of 2026-12-25 it printed 1144 s of wall time and 7995 s (133 minutes) of CPU, against
+about 223 minutes at the self-test landing. The cuts, each run first beside its full deck and
+recorded above: the sense deck to the steps of its worst levels (at sf its transient fell from 67 s to
+35 s of CPU, beside an 11 s trip-point sweep, in each of its 50 runs), the margin deck to the two lone bypasses, the block
+configurations to the bit 1 lone bypass, and the access and model faults moved onto those
+one-step decks (93 s and 84 s of wall time for their runs, against about 9 and 14 CPU-minutes
+on the full decks). The configurations run side by side in ``make check``. No row, corner,
+sample count or locked bench was dropped, and the wake bench and the three block
+configurations were added. signoff reports wall time a check, not CPU, so the split by bench
+is not measured here.
+

@@ -26,39 +26,46 @@ every corner, standby, the self-test and the code-file flow.
 
 ## Results
 
-The figures below come from `signoff run signoff/rom.toml` and `signoff run
-signoff/rom_core.toml` in `.ci/run` on a clean clone on 2026-12-24. "Extracted core" means the
-drawn core after Magic extraction (capacitance only) inside the schematic periphery and sense
-amplifiers; "layout" means a figure read from the drawn GDS. Each gives the worst of tt, ss, ff,
-sf and fs unless a corner is named, and `doc/runs.rst` has each corner.
+The figures below come from `make check` in `.ci/run` on a clean clone with an empty HOME on
+2026-12-25, which runs the four configurations in `signoff/` side by side. "Extracted blocks"
+means the drawn core, sense amplifiers and margin bias after Magic extraction (capacitance only)
+inside the schematic periphery; "layout" means a figure read from the drawn GDS. Each gives the
+worst of tt, ss, ff, sf and fs unless a corner is named, and `doc/runs.rst` has each corner.
 
 | Row of the specification | Limit | Result | Netlist | Worst at |
 |---|---|---|---|---|
-| Access time, address to data | at most 6 ns | 3.14 ns, met | extracted core | ss |
-| Access time, stretch goal | at most 4 ns | 3.14 ns, met | extracted core | ss |
-| 64 words at 100 MHz, normal mode | 0 bit errors | 0, met | extracted core | every corner |
-| 64 words at 100 MHz, margin mode | 0 bit errors | 0, met | extracted core | every corner |
-| SN-high level above trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 373.0 mV, met | extracted core | sf |
-| SN-low level below trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 523.4 mV, met | extracted core | fs |
-| Margin-mode rise of the worst SN-low level | at least 100 mV | 124.1 mV, met | extracted core | ss |
-| Average supply power, 100 MHz random addresses | at most 0.6 mW at tt | 0.121 mW, met | extracted core | tt |
-| Standby current, self-test logic included | at most 2 uA at ff | 1.85 uA, met | extracted core | ff |
-| Read after a 1 ns address skew and 0.2 ns and 0.5 ns pulses on A0 (our own row) | 0 bit errors | 0, met | extracted core | every corner |
-| Model access time against transistors | within 15% | 5.96%, met | model and extracted core | ff |
-| Self-test on the transistor-level macro, from power-up with A at 0 | 0 failures | 0, met | extracted core | every corner |
+| Access time, address to data | at most 6 ns | 3.23 ns, met | extracted blocks | ss |
+| Access time, stretch goal | at most 4 ns | 3.23 ns, met | extracted blocks | ss |
+| 64 words at 100 MHz, normal mode | 0 bit errors | 0, met | extracted blocks | every corner |
+| 64 words at 100 MHz, margin mode | 0 bit errors | 0, met | extracted blocks | every corner |
+| SN-high level above trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 372.9 mV, met | extracted blocks | sf |
+| SN-low level below trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 525.6 mV, met | extracted blocks | fs |
+| Margin-mode rise of the worst SN-low level | at least 100 mV | 120.4 mV, met | extracted blocks | ss |
+| Average supply power, 100 MHz random addresses | at most 0.6 mW at tt | 0.122 mW, met | extracted blocks | tt |
+| Standby current, self-test logic included | at most 2 uA at ff | 1.08 uA, met | extracted blocks | ff |
+| Read after a 1 ns address skew and 0.2 ns and 0.5 ns pulses on A0 (our own row) | 0 bit errors | 0, met | extracted blocks | every corner |
+| Model access time against transistors | within 15% | 6.22%, met | model and extracted blocks | ff |
+| Self-test on the transistor-level macro, from power-up with A at 0, DONE and PASS at 0 after TEST falls | 0 failures | 0, met | extracted blocks | every corner |
+| Self-test woken behind its header, BA from 63 to 0 and on (our own row) | 0 wrong steps | 0, met | routed self-test | every corner |
+| Droop of VDD_BIST while the self-test runs (our own row) | at most 30 mV | 26.2 mV, met | routed self-test | ff |
 | Self-test logic, cocotb bench (7 tests) | 0 failures | 0, met | logic | |
 | Self-test logic, unknown outputs after reset | 0 | 0, met | logic | |
 | Self-test logic routed, violations | 0 | 0, met | routed logic | |
-| Self-test logic, worst setup and hold slack, 5% derate | at least 0 ns | 0.416 ns and 0.068 ns, met | routed logic | slow corner |
-| Largest distance from N+ to a substrate tie (LU.b) | at most 20 um | 9.42 um, met | layout | |
-| Spacing beside wide lines | 0 violations | 0, met | layout | |
-| Core DRC (kit KLayout deck) and LVS (netgen) | clean, match | clean, match | layout | |
+| Self-test logic, worst setup and hold slack, 10% late derate | at least 0 ns | 0.384 ns and 0.136 ns, met | routed logic | slow corner |
+| Largest distance from N+ to a substrate tie (LU.b), every drawn block | at most 20 um | 9.42 um, met | layout | rom_core |
+| Spacing beside wide lines, every drawn block | 0 violations | 0, met | layout | |
+| Access time in the configurations of rom_core and rom_sense, each block extracted | at most 6 ns | 3.23 ns, met | extracted blocks | ss |
+| Margin shift in the configuration of rom_margin | at least 100 mV | 120.5 mV, met | extracted blocks | ss |
+| DRC (kit KLayout deck) and LVS (netgen) of rom_core, rom_sense and rom_margin | clean, match | clean, match | layout | |
 
 The core (the 16 x 16 array with its four tree muxes) measures 28.2 x 20.9 um, 588.5 um2 or
-2.30 um2 a bit, and its extraction holds 147 fF of wiring. The routed self-test logic takes a
-117.3 x 117.3 um die. The planted faults (a slow precharge stretch, a margin pull-up typed at the
-keeper's width, a cell drawn against the code file and a wrong MISR tap) are each caught by the row they aim at.
-`signoff/pending` holds one open row, the 32-cell string, which misses the access time at ss.
+2.30 um2 a bit, and its extraction holds 147 fF of wiring. A sense amplifier takes 6.40 x 6.70 um,
+the width of one mux group, with 7.9 fF of wiring, and the margin bias 6.80 x 18.37 um with
+10.1 fF. The routed self-test logic takes a 117.3 x 117.3 um die. The planted faults (a slow
+precharge stretch, a margin pull-up typed and drawn at the keeper's width, a cell drawn against
+the code file and a wrong MISR tap) are each caught by the row they aim at. `signoff/pending`
+holds the 32-cell string, which misses the access time at ss, and the blocks not drawn yet
+(the address buffers, the decoder, the ATD, the self-test header) with the assembled macro.
 
 ## Using the macro
 
@@ -122,7 +129,7 @@ time.
 | `make glitch-sweep` | PRE_N and SN0 against the width of a pulse on A0 at ss, which shows the ATD's runt window (outside CI). |
 | `make mismatch` | The sense bench with 100 fixed-seed mismatch samples at sf and at fs (outside CI). |
 | `make string32` | The two worst reads of a 32-cell string through the same sense path, at ss and sf (outside CI). |
-| `make rules` | The latch-up tie distance and wide-line spacing of the drawn core. |
+| `make rules` | The latch-up tie distance and wide-line spacing of every drawn block. |
 | `make logic` | The cocotb bench and the reset test of the self-test logic, on Icarus. |
 | `make flow` | Routes the self-test logic with the stock OpenROAD flow into `build/flow` and prints its violations and slacks. |
 | `make model-sweep` | The model bench at every corner, then the model's tables against corner, string position and mismatch, and its two plots in `doc/`. |
@@ -146,6 +153,6 @@ Open items, every row not yet met and every part not yet built, are listed in
 | `layout/` | The gdstk scripts of the drawn blocks with their shared drawing helpers, the plot of a layout, and the rule measurements. |
 | `benches/` | ngspice decks and their shared fixture. |
 | `rimstone/` | Code-file reader, stimulus writer, signature writer and the waveform measures of the benches. |
-| `signoff/` | `rom.toml` (the macro), `rom_core.toml` (the drawn core), the locked limits files and `pending`. |
+| `signoff/` | `rom.toml` (the macro), one configuration for each drawn block (`rom_core.toml`, `rom_sense.toml`, `rom_margin.toml`), the locked limits files and `pending`. |
 | `tests/` | pytest tests; `tests/cases/` holds the benches' address sequences, `tests/faults/` the planted faults. |
 | `doc/` | The datasheet, design review, design notes, the periphery, the sense path, the layout, the rule measurements and recorded runs, with the plots' generators. |
