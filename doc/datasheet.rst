@@ -43,11 +43,12 @@ Pins
      - Self-test reset, active low, asynchronous. Must be low whenever TEST or MARGIN changes.
    * - DONE
      - output
-     - High once the self-test has read all 64 words. Low during reset and during a run.
+     - High once the self-test has read all 64 words. Low during reset, during a run and
+       while TEST is low.
    * - PASS
      - output
-     - Valid while DONE is high: high when the signature of the 64 words matches the code
-       file's.
+     - Valid while DONE and TEST are high: high when the signature of the 64 words matches
+       the code file's. Low while TEST is low.
    * - VDD, VSS
      - supply
      - 1.2 V core supply and ground.

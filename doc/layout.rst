@@ -259,5 +259,8 @@ other drawn blocks and the core extracted (capacitance only) in the schematic pe
      - 143.8
      - 122.9
 
+CI runs both configurations on the one-step deck (the bit 1 lone bypass), whose figures
+``doc/runs.rst`` records beside these.
+
 The PB wire between the diode and the four pull-ups is still the estimated 8 fF in
 ``cells/rom_array.spice``, because it belongs to the macro's wiring and not to either block.

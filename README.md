@@ -76,7 +76,7 @@ holds the 32-cell string, which misses the access time at ss, and the blocks not
 | MARGIN | input | Margin read. High turns the keepers off and adds a ratioed pull-up to every sense node. |
 | TEST | input | High selects the self-test's inner address BA and opens the self-test clock. |
 | CLK, RST_N | input | Self-test clock (100 MHz) and asynchronous reset, active low. |
-| DONE, PASS | output | Self-test finished, and its signature matched the code file's. |
+| DONE, PASS | output | Self-test finished, and its signature matched the code file's. Valid only while TEST is high; both read 0 with TEST low. |
 | VDD, VSS | supply | 1.2 V core supply (1.08 to 1.32 V). |
 
 After power-up the sense nodes hold no data until the first address change fires PRE_N. A
