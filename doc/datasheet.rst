@@ -34,7 +34,7 @@ Pins
      - Margin read. High turns the keepers off and adds a ratioed pull-up to every sense node.
    * - TEST
      - input
-     - High selects the self-test's address and opens the self-test clock.
+     - High switches on the self-test's supply, selects its address and opens its clock.
    * - CLK
      - input
      - Self-test clock, 100 MHz. It may run at any time; with TEST low it reaches no logic.
@@ -88,7 +88,7 @@ Timing of a read
     SN      ______/------------------------------------------------  string blocked
     D       ----------\______________/-------------------------------  bit stays 1
     D       ----------\______________________________________________  bit goes to 0
-                      (falls 0.51 ns after A, low for 1.08 ns at tt)
+                      (falls 0.53 ns after A, low for 1.08 ns at tt)
 
 An address change is detected by rom_atd, which pulls PRE_N low for a pulse whose end follows
 a replica of the decoder path. While PRE_N is low every sense node and its bitline charge to
@@ -96,7 +96,7 @@ VDD, so **a data output can pulse low during the precharge of a read, also when 
 at 1**. Where the new string already conducts during the precharge, its sense node stays below
 the trip point and D holds (D3 at 10 ns below). In the waveform run below (tt, extracted,
 ``make plots``) PRE_N falls 0.27 ns after the address and stays low 0.87 ns, and D3, which
-stays 1 across the step from word 49 to word 14, falls 0.51 ns after the address and is low
+stays 1 across the step from word 49 to word 14, falls 0.53 ns after the address and is low
 for 1.08 ns. After PRE_N ends, a conducting string pulls
 its sense node below the first inverter's trip point against the keeper, and a blocked string
 leaves it high. A user samples D no earlier than t_ACC after the last address change.
@@ -188,8 +188,8 @@ The model row compares the model's access time with the transistors' for the sam
    :width: 80%
 
 The plot shows the access time of the worst transition at each corner from three netlists: the
-generated core without wire loads (``make plots``, schematic), the drawn blocks extracted (the
-sign-off run) and the model (the model bench of the sign-off run). All three stay under 4 ns,
+schematics, with the generated core and no wire loads in the drawn blocks (``make plots``,
+schematic), the drawn blocks extracted (the sign-off run) and the model (the model bench of the sign-off run). All three stay under 4 ns,
 the stretch goal, at every corner.
 
 .. image:: sense_spread.png

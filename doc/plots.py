@@ -62,8 +62,8 @@ def plot_access(schematic, extracted, model, out):
     positions = range(len(CORNERS))
     width = 0.26
     for offset, (label, values) in zip((-width, 0, width), (
-            ("schematic core, no wire loads", schematic),
-            ("extracted core", extracted),
+            ("schematic, no wire loads", schematic),
+            ("extracted blocks", extracted),
             ("model", model))):
         axes.bar([p + offset for p in positions], values, width, label=label)
     axes.axhline(6.0, color="black", linewidth=1)
@@ -116,7 +116,7 @@ def plot_waveform(waveform_txt, out, start_ns=8.0, stop_ns=34.0):
         axis.set_ylim(-0.1, 1.35)
         axis.set_yticks([0, 1.2])
     axes[-1].set_xlabel("time (ns)")
-    axes[0].set_title("Reads at tt, extracted core: address, precharge, sense node, data")
+    axes[0].set_title("Reads at tt, extracted blocks: address, precharge, sense node, data")
     figure.tight_layout()
     figure.savefig(out, dpi=100)
     plt.close(figure)
@@ -146,7 +146,7 @@ def plot_spread(signoff_spec, out):
     axes.set_ylim(0, 800)
     axes.set_ylabel("sense margin at 6 ns (mV)")
     axes.legend(fontsize=8, loc="lower center", ncol=2)
-    axes.set_title("Sense margin of each mismatch sample, extracted core")
+    axes.set_title("Sense margin of each mismatch sample, extracted blocks")
     figure.tight_layout()
     figure.savefig(out, dpi=100)
     plt.close(figure)
