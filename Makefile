@@ -101,7 +101,6 @@ read: core build
 glitch-sweep: build build/stimulus/glitch_sweep.inc
 	signoff sim benches/extra.toml glitch_sweep --corner ss --out build/glitch_sweep -j 1
 
-
 # 32-cell strings through the same sense path, outside CI
 build/cells/rom_core32.spice: tests/cases/string32.hex cells/gen_rom_core.py rimstone/codefile.py
 	$(PYTHON) cells/gen_rom_core.py --cells 32 --code $< --out $@
