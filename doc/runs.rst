@@ -19,6 +19,13 @@ faults 1 to 93 s each. The lock check reads ``../shared/lock``, which a clone ou
 workspace does not have, so it was N/A there; ``signoff lock`` in the work tree passed (9 of 9
 locked files).
 
+A last clean-clone run on the final commit of the issue (after commits to the documents, the
+plots' labels, a row of ``signoff/pending`` and a blank line of the Makefile) gave the same
+figures in every row and all four configurations SIGNOFF PASS, but took 1620 s of wall time and
+11064 s (184 minutes) of CPU: rom.toml's spec check alone took 1556 s against 1077 s. The same
+work thus cost 39% more CPU on the same machine an hour later, so the 200-minute budget holds
+with little to spare when the machine runs slow.
+
 The CI run before it, on the commit before the model bench's shunt, ended SIGNOFF FAIL on
 rom.toml alone, because the model bench found no operating point at ss (``doc/design_notes.rst``),
 in 1369 s of wall time and 149 minutes of CPU. The clean-clone run at the self-test landing,
@@ -763,8 +770,9 @@ CPU budget
 ~~~~~~~~~~
 
 ``.ci/run`` prints the user and system time of every process it waited for. On the clean
-clone of 2026-12-25 it printed 1144 s of wall time and 7995 s (133 minutes) of CPU, against
-about 223 minutes at the self-test landing. The cuts, each run first beside its full deck and
+clones of 2026-12-25 it printed 1144 s of wall time and 7995 s (133 minutes) of CPU, and for the
+same work on the final commit 1620 s and 11064 s (184 minutes), against about 223 minutes at
+the self-test landing. The cuts, each run first beside its full deck and
 recorded above: the sense deck to the steps of its worst levels (at sf its transient fell from 67 s to
 35 s of CPU, beside an 11 s trip-point sweep, in each of its 50 runs), the margin deck to the two lone bypasses, the block
 configurations to the bit 1 lone bypass, and the access and model faults moved onto those
