@@ -316,10 +316,8 @@ def selftest_failures(waveform, words, vdd):
     return failures, report
 
 
-def wake_steps(waveform, vdd):
-    """Steps of the self-test logic after it wakes behind its header. BA must read 63 just before
-    the first rising CLK after the release of RST_N and 0, 1, 2 and on just before each later
-    one, and DONE and PASS must stay low from TEST rising to the end: (BA steps wrong, report)."""
+def wake_start(waveform, vdd):
+    """TEST rising and the release of RST_N after it, the two events a wake run starts from."""
     half = vdd / 2
     start, stop = waveform.time[0], waveform.time[-1]
     tests = rising_edges(waveform, "v(test)", half, start, stop)
@@ -328,7 +326,15 @@ def wake_steps(waveform, vdd):
         raise MeasureError("TEST never rose")
     if not releases or releases[0] < tests[0]:
         raise MeasureError("RST_N must rise after TEST")
-    edges = rising_edges(waveform, "v(clk)", half, releases[0], stop)
+    return tests[0], releases[0]
+
+
+def wake_steps(waveform, vdd):
+    """Steps of the self-test logic after it wakes behind its header. BA must read 63 just before
+    the first rising CLK after the release of RST_N and 0, 1, 2 and on just before each later
+    one, and DONE and PASS must stay low from TEST rising to the end: (BA steps wrong, report)."""
+    test_rise, release = wake_start(waveform, vdd)
+    edges = rising_edges(waveform, "v(clk)", vdd / 2, release, waveform.time[-1])
     reads = [edge - SAMPLE_BEFORE_EDGE for edge in edges]
     if len(reads) < WAKE_STEPS + 1:
         raise MeasureError(f"{len(reads)} rising CLK edges after the release, the run needs {WAKE_STEPS + 1}")
@@ -345,7 +351,7 @@ def wake_steps(waveform, vdd):
         report.append(f"{time * 1e9:6.2f} ns: BA {shown}, expected {expected:06b}, "
                       f"DONE {flags[0] * vdd:.3f} V, PASS {flags[1] * vdd:.3f} V" + ("" if right else " <"))
 
-    awake = [index for index, time in enumerate(waveform.time) if time >= tests[0]]
+    awake = [index for index, time in enumerate(waveform.time) if time >= test_rise]
     highest = max(max(waveform.signal(name)[index] for index in awake) for name in ("v(done)", "v(pass)"))
     if highest / vdd > LOW_BAND:
         wrong_steps += 1
@@ -356,20 +362,15 @@ def wake_steps(waveform, vdd):
 def wake_supply(waveform, vdd):
     """Time from TEST at half supply until VDD_BIST first comes within 2% of VDD, and the worst
     droop of VDD_BIST below VDD from the release of RST_N to the end, in seconds and volts."""
-    half = vdd / 2
-    start, stop = waveform.time[0], waveform.time[-1]
-    tests = rising_edges(waveform, "v(test)", half, start, stop)
-    releases = rising_edges(waveform, "v(rst_n)", half, start, stop)
-    if not tests or not releases:
-        raise MeasureError("TEST or RST_N never rose")
+    test_rise, release = wake_start(waveform, vdd)
     supply, switched = waveform.signal("v(vdd)"), waveform.signal("v(vdd_bist)")
     gap = [outer - inner for outer, inner in zip(supply, switched)]
     settled = [time for time, difference in zip(waveform.time, gap)
-               if time >= tests[0] and difference <= SETTLED_SHARE * vdd]
+               if time >= test_rise and difference <= SETTLED_SHARE * vdd]
     if not settled:
         raise MeasureError("VDD_BIST never came within 2% of VDD")
-    running = [difference for time, difference in zip(waveform.time, gap) if time >= releases[0]]
-    return settled[0] - tests[0], max(running)
+    running = [difference for time, difference in zip(waveform.time, gap) if time >= release]
+    return settled[0] - test_rise, max(running)
 
 
 def main(argv=None):
