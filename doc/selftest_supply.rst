@@ -12,8 +12,8 @@ Design
 rom_bist_switch (``cells/rom_bist_switch.spice``) holds the header, its gate drive and a decap.
 An inverter on VDD (0.5 um NMOS and PMOS) turns TEST into the header's gate, so the header
 conducts while TEST is high. The header is one sg13_lv_pmos of 60 um, 12 fingers of 5 um at
-L = 0.13 um, from VDD to VDD_BIST. The decap is 24 sg13_lv_nmos units of 5 x 5 um (600 um2 of
-gate) from VDD_BIST to VSS.
+L = 0.13 um, from VDD to VDD_BIST. The decap is 60 sg13_lv_nmos units of 5 x 5 um (1500 um2
+of gate) from VDD_BIST to VSS.
 
 In rimstone_rom only rom_bist sits on VDD_BIST. Everything around it stays on VDD:
 
@@ -22,13 +22,16 @@ In rimstone_rom only rom_bist sits on VDD_BIST. Everything around it stays on VD
   TEST is high and hold both pins at 0 while it is low,
 - the address buffers, whose select switches take BA only while TEST is high.
 
-The flow fills the logic's free rows with the decap fillers again (``FILL_CELLS`` in
+The flow fills the logic's free rows with the decap fillers (``FILL_CELLS`` in
 ``flow/config.mk``: sg13g2_decap_8 and sg13g2_decap_4 first, then sg13g2_fill_2 and
-sg13g2_fill_1). They were left out before because they leak about 0.4 uA at ff, but behind the
-header that leakage is gone in standby, and they hold VDD_BIST up at each clock edge. The routed
-block holds 309 sg13g2_decap_8 and 30 sg13g2_decap_4. With the logic's own capacitance they put
+sg13g2_fill_1). They were left out at first because they leak about 0.4 uA at ff, but behind the
+header that leakage is gone in standby. While the logic was routed at 30% utilisation, its free
+rows held 309 sg13g2_decap_8 and 30 sg13g2_decap_4, and with the logic's own capacitance they put
 9.0 pF on VDD_BIST at ss and 11.6 pF at ff, taken from the charge that VDD delivers while
-VDD_BIST rises (the sizing runs below, 60 um).
+VDD_BIST rises (the sizing runs below, 60 um). A decap filler is a poor capacitor, though, with
+2.84 um2 of gate in 14.5 um2 of row, while the decap of rom_bist_switch puts 25 um2 of gate in
+about 30 um2. The logic is therefore routed at 80% now, and the decap moved into the switch
+(Routed size, below).
 
 Operation
 ---------
@@ -141,8 +144,9 @@ of the wake bench with the 60 um header (drawn blocks extracted):
      -
      - 14.7 mV
 
-We took 24 units, which leave 3.8 mV to the row at ff and slow the settling of VDD_BIST at ss
-from 3.6 ns to 5.0 ns.
+We took 24 units, which left 3.8 mV to the row at ff and slowed the settling of VDD_BIST at ss
+from 3.6 ns to 5.0 ns. That was with the logic routed at 30%. At 80% the switch carries 60
+units (Routed size, below).
 
 Wake bench
 ----------
@@ -158,8 +162,9 @@ TEST rising to the end, and takes the worst drop of VDD_BIST below VDD from the 
 end.
 
 The table holds one run a corner (``signoff sim signoff/rom.toml wake --corner
-tt,ss,ff,sf,fs``, work tree, 2026-12-24, routed netlist, 60 um header with its decap, drawn
-blocks extracted). The rows wake_steps and wake_droop judge it at every corner:
+tt,ss,ff,sf,fs``, work tree, 2026-12-25, the logic routed at 80%, 60 um header with 60 decap
+units, core, sense amplifiers and rom_margin extracted). The rows wake_steps and wake_droop judge
+it at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -171,32 +176,119 @@ blocks extracted). The rows wake_steps and wake_droop judge it at every corner:
      - Lowest VDD_BIST after the release
    * - tt
      - 0
-     - 21.27 mV
-     - 3.81 ns
+     - 21.15 mV
+     - 3.92 ns
      - 1.179 V
    * - ss
      - 0
-     - 15.87 mV
+     - 15.81 mV
      - 5.02 ns
      - 1.064 V
    * - ff
      - 0
-     - 26.23 mV
-     - 3.05 ns
+     - 26.00 mV
+     - 3.12 ns
      - 1.294 V
    * - sf
      - 0
-     - 18.32 mV
-     - 4.27 ns
+     - 18.40 mV
+     - 4.23 ns
      - 1.062 V
    * - fs
      - 0
-     - 17.65 mV
-     - 4.55 ns
-     - 1.062 V
+     - 17.47 mV
+     - 4.76 ns
+     - 1.063 V
 
 The bench runs at reltol 1e-3 with a 100 ps maximum step. We checked it once at tt against
 reltol 1e-4 and a 20 ps step, with an 80 um header: 24.38 mV against 24.40 mV.
+
+Routed size
+-----------
+
+At 30% utilisation the routed rom_bist held 2,123 um2 of cells on a die of 117.3 x 117.3 um
+(13,760 um2), more than twenty times the core. Most of that was the stock power grid's ring on
+TopMetal1 and TopMetal2, which needs a 17.5 um margin around the rows, and the rest was empty
+rows filled with decap fillers. The flow now takes its own power grid (``flow/pdn.tcl``), the
+rails on the rows and TopMetal1 straps 20 um apart with no ring, so the die keeps only 3 um
+around the rows, and every signal pin sits on the top edge, which faces the array in the macro.
+We raised the utilisation until the flow failed (scratch copies of ``flow/config.mk`` run with
+``$FLOW_HOME/Makefile`` as ``flow/run_flow.sh`` runs it, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Utilisation asked
+     - Margin, grid
+     - Die
+     - Route violations
+     - Setup and hold slack, slow corner
+     - Decap fillers (decap_8, decap_4)
+   * - 30%
+     - 17.5 um, stock ring
+     - 117.3 x 117.3 um, 13,760 um2
+     - 0
+     - 0.384, 0.136 ns
+     - 309, 30
+   * - 60%
+     - 17.5 um, stock ring
+     - 93.2 x 93.2 um, 8,690 um2
+     - 0
+     - 0.402, 0.127 ns
+     - 60, 26
+   * - 60%
+     - 3 um, straps only
+     - 64.2 x 64.2 um, 4,124 um2
+     - 0
+     - 0.422, 0.068 ns
+     - 61, 22
+   * - 75%
+     - 3 um, straps only
+     - 58.1 x 58.1 um, 3,373 um2
+     - 0
+     - 0.386, 0.097 ns
+     - 14, 14
+   * - 80%
+     - 3 um, straps only
+     - 56.4 x 56.4 um, 3,183 um2
+     - 0
+     - 0.378, 0.085 ns
+     - 9, 11
+   * - 85%
+     - 3 um, straps only
+     - detailed placement failed in clock tree synthesis
+     -
+     -
+     -
+
+The fast corner's slacks stayed at 0.99 to 1.00 ns (setup) and 0.09 ns (hold) in every run that
+routed. We took 80% with the pins on the top edge, which ``make flow`` routed with no violation
+and slacks of 0.402 and 0.082 ns at the slow corner and 0.998 and 0.091 ns at the fast one. The
+cells then fill 87% of the rows after repair.
+
+Nearly every decap filler went with the free rows, so the droop at ff rose from 26.2 mV to 40.8
+mV with 24 units in the switch (scratch copy of the wake bench on the 75% netlist). We grew the
+switch's decap until the droop was back where it was, in the same scratch copies at ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist, decap units of 5 x 5 um
+     - Droop at ff
+   * - 30%, 24 units (as before)
+     - 26.23 mV
+   * - 75%, 24 units
+     - 40.77 mV
+   * - 75%, 48 units
+     - 29.31 mV
+   * - 75%, 60 units
+     - 25.65 mV
+   * - 80%, 60 units
+     - 25.65 mV
+
+Sixty units take 1500 um2 of gate, which ``layout/rom_bist_switch.py`` draws in 55.7 x 51.4 um
+(2,862 um2), so the self-test with its supply now takes about 6,050 um2 against 13,760 um2 for
+the routed block alone before.
 
 Nets between the two supplies
 -----------------------------
@@ -256,7 +348,10 @@ schematic periphery, routed self-test netlist as transistors):
 
    * - Run
      - Standby current
-   * - ``signoff sim signoff/rom.toml standby --corner ff``, header with its decap
+   * - ``signoff sim signoff/rom.toml standby --corner ff``, header with 60 decap units, logic routed
+       at 80% (work tree, 2026-12-25)
+     - 1.078 uA
+   * - the same with 24 units, logic routed at 30% (work tree, 2026-12-24)
      - 1.078 uA
    * - the same with ``--samples 10`` (sigma 0.017 uA)
      - 1.066 to 1.119 uA

@@ -21,8 +21,15 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # floorplan
-export CORE_UTILIZATION = 30
+# At 85% detailed placement fails in clock tree synthesis. The ring of the stock power grid
+# needs a 17.5 um margin, so our own grid has straps only and the die keeps 3 um around the rows.
+export CORE_UTILIZATION = 80
 export PLACE_DENSITY = 0.6
+export CORE_MARGIN = 3
+export PDN_TCL = $(PROJECT_ROOT)/flow/pdn.tcl
+
+# every signal pin on the top edge, which faces the array in the macro
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:* -exclude bottom:*
 
 # clock tree within the kit's fanout limit of 8, from the smallest buffer that meets it
 export CTS_CLUSTER_SIZE = 8
@@ -38,7 +45,8 @@ export MAKE_TRACKS = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
 # Decap fillers hold VDD_BIST up at each clock edge, and behind the header their leakage is
-# not seen in standby.
+# not seen in standby. Few rows are free at 80%, so the decap of rom_bist_switch carries most
+# of each edge.
 export FILL_CELLS = sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 sg13g2_fill_1
 
 export OR_SEED = 7
