@@ -3,7 +3,7 @@ PYTHON ?= python3
 CODE ?= rom/code.hex
 
 STIMULUS = build/stimulus/read.inc build/stimulus/worst.inc build/stimulus/sense.inc build/stimulus/lone_bypass_twice.inc build/stimulus/block.inc \
-	build/stimulus/block_twice.inc build/stimulus/standby.inc \
+	build/stimulus/block_twice.inc build/stimulus/select.inc build/stimulus/standby.inc \
 	build/stimulus/glitch.inc
 CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
@@ -13,10 +13,11 @@ RUN_CONFIGS = $(filter-out $(LIMITS),$(CONFIGS))
 
 all: build
 
-DRAWN = rom_core rom_sense rom_margin
+DRAWN = rom_core rom_sense rom_margin rom_rowdec rom_atd rom_addrbuf rom_addrbuf_row
 
 build: build/requirements.stamp build/cells/rom_core.spice $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice) \
-	build/rtl/rom_bist_signature_pkg.sv $(STIMULUS) build/bist/rom_bist.vvp build/cells/rom_bist.spice
+	build/rtl/rom_bist_signature_pkg.sv $(STIMULUS) build/bist/rom_bist.vvp build/cells/rom_bist.spice \
+	build/gds/rimstone_rom.gds build/lef/rimstone_rom.lef build/cells/rimstone_rom_lvs.spice
 
 # the Python packages of requirements.txt, installed into $(PYTHON) once
 build/requirements.stamp: requirements.txt
@@ -35,6 +36,18 @@ build/gds/rom_sense.gds: layout/rom_sense.py layout/drawing.py | build/requireme
 
 build/gds/rom_margin.gds: layout/rom_margin.py layout/drawing.py | build/requirements.stamp
 	$(PYTHON) layout/rom_margin.py --out $@
+
+build/gds/rom_rowdec.gds: layout/rom_rowdec.py layout/drawing.py | build/requirements.stamp
+	$(PYTHON) layout/rom_rowdec.py --out $@
+
+build/gds/rom_atd.gds: layout/rom_atd.py layout/rom_core.py layout/rom_sense.py layout/drawing.py | build/requirements.stamp
+	$(PYTHON) layout/rom_atd.py --out $@
+
+build/gds/rom_addrbuf.gds: layout/rom_addrbuf.py layout/drawing.py | build/requirements.stamp
+	$(PYTHON) layout/rom_addrbuf.py --out $@
+
+build/gds/rom_addrbuf_row.gds: layout/rom_addrbuf_row.py layout/rom_addrbuf.py layout/drawing.py | build/requirements.stamp
+	$(PYTHON) layout/rom_addrbuf_row.py --out $@
 
 # each drawn block extracted, for the decks of the other blocks' own configurations
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml
@@ -59,6 +72,36 @@ BIST_PINS = $(shell awk '$$1 == ".subckt" && $$2 == "rom_bist" {for (i = 3; i <=
 build/cells/rom_bist.spice: $(BIST_NETLIST) flow/netlist_to_spice.py cells/rom_bist_cosim.spice
 	$(PYTHON) flow/netlist_to_spice.py $< --pins "$(BIST_PINS)" --out $@
 
+# the whole macro from its drawn blocks and the routed self-test, and its LEF from Magic's writer
+MACRO_BLOCKS = $(DRAWN:%=build/gds/%.gds) build/gds/rom_bist_switch.gds
+BIST_GDS = build/flow/results/ihp-sg13g2/rom_bist/base/6_final.gds
+
+build/gds/rom_bist_switch.gds: layout/rom_bist_switch.py layout/drawing.py | build/requirements.stamp
+	$(PYTHON) layout/rom_bist_switch.py --out $@
+
+$(BIST_GDS): $(BIST_NETLIST)
+
+build/gds/rimstone_rom.gds: layout/rimstone_rom.py layout/drawing.py $(MACRO_BLOCKS) $(BIST_GDS)
+	$(PYTHON) layout/rimstone_rom.py --gds build/gds --bist $(BIST_GDS) --out $@
+
+build/lef/rimstone_rom.lef: build/gds/rimstone_rom.gds layout/lef.tcl
+	@mkdir -p $(@D)
+	LEF_GDS=$< LEF_CELL=rimstone_rom LEF_OUT=$@ magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lef.tcl > build/lef/magic.log 2>&1 \
+	  || { cat build/lef/magic.log; exit 1; }
+	@test -s $@ || { cat build/lef/magic.log; echo "no LEF written"; exit 1; }
+
+# The macro's schematic for LVS holds every cell once, without the estimated wire loads of the
+# schematic levels, because the drawn macro brings its own wiring.
+MACRO_CELLS = cells/rimstone_rom.spice cells/rom_bist_switch.spice cells/rom_array.spice cells/rom_addrbuf.spice \
+	cells/rom_addrbuf_row.spice cells/rom_rowdec.spice cells/rom_atd.spice cells/rom_margin.spice cells/rom_core.spice \
+	cells/rom_sense.spice build/cells/rom_bist.spice
+
+build/cells/rimstone_rom_lvs.spice: $(MACRO_CELLS)
+	@mkdir -p $(@D)
+	{ echo "* rimstone_rom for LVS, written by make from the cells without their wire-load capacitors"; \
+	  cat $^ | grep -v '^C[A-Za-z0-9_]* \|^\.include'; } > $@
+
 # copy the array and the signature of a new code file over the committed ones
 core: build/cells/rom_core.spice build/rtl/rom_bist_signature_pkg.sv
 	cp build/cells/rom_core.spice cells/rom_core.spice
@@ -79,6 +122,9 @@ build/stimulus/lone_bypass_twice.inc: tests/cases/lone_bypass_steps.txt rimstone
 build/stimulus/block.inc: tests/cases/block_steps.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus $< $@
 
+build/stimulus/select.inc: tests/cases/select_steps.txt rimstone/stimulus.py
+	$(PYTHON) -m rimstone.stimulus $< $@
+
 build/stimulus/block_twice.inc: tests/cases/block_steps.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus --margin-pass $< $@
 
@@ -95,7 +141,15 @@ read: core build
 	signoff sim signoff/rom.toml read --corner tt --out build/read
 	@cat build/read/spec/read/tt/post.log
 
-.PHONY: string32 rules glitch-sweep
+.PHONY: string32 rules glitch-sweep macro-read macro-margin
+
+# the whole macro extracted, outside CI: the 64-word read at ss, and the margin shift at ss and fs
+# under mismatch, since the mirror between rom_margin and the sense pull-ups meets only there
+macro-read: build
+	signoff sim benches/macro.toml read --corner ss --out build/macro_read -j 1
+
+macro-margin: build
+	signoff sim benches/macro.toml margin --corner ss,fs --samples 20 --out build/macro_margin -j $(JOBS)
 
 # PRE_N and SN0 against the width of a pulse on A0 at ss, outside CI
 glitch-sweep: build build/stimulus/glitch_sweep.inc
@@ -111,7 +165,7 @@ string32: build/cells/rom_core32.spice
 	done
 
 # needs the klayout module, which only $PYTHON_EXE has
-rules: $(DRAWN:%=build/gds/%.gds)
+rules: $(MACRO_BLOCKS) build/gds/rimstone_rom.gds
 	$(PYTHON_EXE) layout/rules.py $^
 
 .PHONY: logic flow

@@ -60,24 +60,23 @@ XMPreplicadrive replica_row replica_select_n VDD VDD sg13_lv_pmos w=1.4u l=0.13u
 XMNreplicaword replica_word replica_row VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPreplicaword replica_word replica_row VDD VDD sg13_lv_pmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u
 
-* dummy word line, sixteen cell gates and 25 um of wire
-XMNcell0 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-XMNcell1 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-XMNcell2 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-XMNcell3 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-XMNcell4 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-XMNcell5 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-XMNcell6 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-XMNcell7 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-XMNcell8 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-XMNcell9 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-XMNcell10 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-XMNcell11 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-XMNcell12 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-XMNcell13 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-XMNcell14 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-XMNcell15 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=2u pd=2u
-Creplica_word replica_word VSS 5f
+* dummy word line, sixteen cell gates on a core word line
+XMNcell0 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
+XMNcell1 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
+XMNcell2 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
+XMNcell3 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
+XMNcell4 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
+XMNcell5 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
+XMNcell6 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
+XMNcell7 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
+XMNcell8 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
+XMNcell9 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
+XMNcell10 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
+XMNcell11 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
+XMNcell12 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
+XMNcell13 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
+XMNcell14 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
+XMNcell15 VSS replica_word VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.396p ad=0.396p ps=2.59u pd=2.59u
 
 .ends
 

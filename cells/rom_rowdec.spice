@@ -13,16 +13,6 @@ XHIGH1 A2T A3C HIGH1 VDD VSS rom_rowdec_predecode
 XHIGH2 A2C A3T HIGH2 VDD VSS rom_rowdec_predecode
 XHIGH3 A2T A3T HIGH3 VDD VSS rom_rowdec_predecode
 
-* predecode lines, 30 um each
-CLOW0 LOW0 VSS 6f
-CLOW1 LOW1 VSS 6f
-CLOW2 LOW2 VSS 6f
-CLOW3 LOW3 VSS 6f
-CHIGH0 HIGH0 VSS 6f
-CHIGH1 HIGH1 VSS 6f
-CHIGH2 HIGH2 VSS 6f
-CHIGH3 HIGH3 VSS 6f
-
 * word lines
 XROW0 LOW0 HIGH0 WL0 VDD VSS rom_rowdec_row
 XROW1 LOW1 HIGH0 WL1 VDD VSS rom_rowdec_row

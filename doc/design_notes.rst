@@ -119,3 +119,44 @@ bench then converged at every corner without falling back, and at tt, ff, sf and
 the same figures to the last digit as the CI run without the shunt (``signoff sim
 signoff/rom.toml model --corner tt,ss,ff,sf,fs``). At ss the model's access time came within
 1.47% of the transistors', and its margin shift was 120.8 mV against 120.44 mV on transistors.
+
+Self-test decap lost with its free rows
+---------------------------------------
+
+Raising the self-test's utilisation from 30% to 80% took away nearly every decap filler, 309
+sg13g2_decap_8 and 30 sg13g2_decap_4 at 30% against 9 and 11 at 80%. With the header's 24 decap
+units the droop at ff rose from 26.2 mV to 40.8 mV (a scratch copy of the wake bench on the 75%
+netlist), over the 30 mV row. A filler puts 2.84 um2 of gate in 14.5 um2 of row, and the header's
+decap 25 um2 in about 30 um2, so the decap moved into rom_bist_switch: 60 units gave 25.7 mV at
+ff and the wake rows hold at every corner (``doc/selftest_supply.rst``). At 85% the flow failed
+in detailed placement during clock tree synthesis, so 80% is the highest that routes.
+
+Periphery layout traps
+----------------------
+
+Drawing the address buffers, the decoder and the ATD met a handful of DRC rules that the core
+had not: pSD must enclose a PMOS gate by 0.30 um and keep 0.30 um from an NMOS gate (pSD.i,
+pSD.j), lone contact and via pads under minimum area (M1.d, M2.d), a Via1 at a Metal1 corner
+short of its 0.05 um end enclosure (V1.c1), a 0.175 um notch between a via strap and a drain bar
+(M1.b), and a float rounding that put one contact too many in a column, two contacts 0.15 um
+apart reading as a contact bar. In the decoder, a gate contact between two drain straps sat
+0.095 um from the strap, so every drain now crosses the gap between the strips on Metal2, which
+sets the 2.77 um slot. A NAND2 drawn as two-finger series stacks left two middle nodes that LVS
+could not match to one schematic device until they were joined on Metal2.
+
+The ATD's first cut put the four stretch inverters in its tall logic band. Their nodes carried
+3.2 fF each and the access at tt came out at 2.404 ns against 2.056 ns on the schematic (block
+deck, ``signoff sim``). Drawn as a short chain in the free end of the channel, the nodes carry
+about 1 fF and the access is 2.187 ns.
+
+Macro assembly, first DRC and LVS
+---------------------------------
+
+The first assembled macro failed LVS on the four sense nodes and DRC in four rules. The sense
+amplifiers sit 0.2 um under the core, which keeps their buses clear of the core's wide VSS rail,
+so each SN line stopped short of the core's (a Metal2 notch as well). A Metal2 bridge now joins
+them. The VDD and VSS spines stood 0.2 um apart (M2.b, now 0.4 um). The routing helper put no
+Metal3 pad at a turn, so the wire's end covered Via3 by 0.005 um (V3.c1, 51 turns). A TopMetal1
+via pad was wider than the strap that it hung from, leaving a notch under the 1.64 um space
+(TM1.b). With those mended, the whole macro passed the kit's deck and matched its schematic:
+2,076 devices and 18 ports.

@@ -182,16 +182,21 @@ whose cover is a part not yet built says so, and that part stands in ``signoff/p
        header runs the logic below its characterised voltage, and a 100 ohm header would droop
        0.12 V.
      - serious
-     - The droop is held to 30 mV at every corner by the 60 um header, the decap fillers behind
-       it and 600 um2 of gate decap in rom_bist_switch, and the flow's late derate grew from 5%
-       to 10%. The worst droop is 26.2 mV at ff and 18.3 mV at sf.
+     - The droop is held to 30 mV at every corner by the 60 um header and 1500 um2 of gate decap
+       in rom_bist_switch (600 um2 while the logic was routed at 30% with its rows full of decap
+       fillers), and the flow's late derate grew from 5% to 10%. With the logic at 80% the worst
+       droop is 26.0 mV at ff and 18.4 mV at sf (``doc/selftest_supply.rst``).
      - wake bench at every corner (wake_droop); flow bench slacks with the 10% derate
    * - M2
      - Six block configurations on the full access deck would add about 41 CPU-minutes to a
        budget that was already over.
      - serious
      - The block configurations run one step through their block (the bit 1 lone bypass), after
-       runs beside the two-step and full decks at every corner gave the same figures.
+       runs beside the two-step and full decks at every corner gave the same figures. With the
+       periphery drawn, rom_rowdec, rom_atd and rom_addrbuf_row play the same step, rom_addrbuf
+       adds the slowest step that moves A[5:4] (21 to 42), and the whole macro plays the bit 1
+       lone bypass as well, each after a run beside the full deck at every corner
+       (``doc/runs.rst``).
      - ``.ci/run``'s printed CPU time
    * - M3
      - With the header, TEST falling loses the self-test's state, yet the cocotb bench asserted

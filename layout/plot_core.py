@@ -13,6 +13,8 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (31, 0)}
+# the macro's own wiring: Metal3, Metal4 and TopMetal1 with their vias
+UPPER = {(29, 0), (30, 0), (49, 0), (50, 0), (126, 0)}
 
 
 def add_comment(path, text):
@@ -30,6 +32,7 @@ def main(argv=None):
     parser.add_argument("--gds")
     parser.add_argument("--out")
     parser.add_argument("--width", type=int, default=1100)
+    parser.add_argument("--upper", action="store_true", help="show the wiring layers over Metal2 too")
     args = parser.parse_args(argv)
     args.gds = args.gds or f"build/gds/{args.cell}.gds"
     args.out = args.out or f"doc/{args.cell}_layout.png"
@@ -46,7 +49,7 @@ def main(argv=None):
     view.select_cell(layout.cell(args.cell).cell_index(), 0)
     view.load_layer_props(str(LAYER_PROPERTIES))
     for layer in view.each_layer():
-        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
+        layer.visible = (layer.source_layer, layer.source_datatype) in (SHOWN | UPPER if args.upper else SHOWN)
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -129,7 +129,9 @@ time.
 | `make glitch-sweep` | PRE_N and SN0 against the width of a pulse on A0 at ss, which shows the ATD's runt window (outside CI). |
 | `make mismatch` | The sense bench with 100 fixed-seed mismatch samples at sf and at fs (outside CI). |
 | `make string32` | The two worst reads of a 32-cell string through the same sense path, at ss and sf (outside CI). |
-| `make rules` | The latch-up tie distance and wide-line spacing of every drawn block. |
+| `make macro-read` | The 64-word read at ss on the whole macro extracted (outside CI). |
+| `make macro-margin` | The margin bench at ss and fs with 20 fixed-seed mismatch samples on the whole macro extracted (outside CI). |
+| `make rules` | The latch-up tie distance and wide-line spacing of every drawn block and of the macro. |
 | `make logic` | The cocotb bench and the reset test of the self-test logic, on Icarus. |
 | `make flow` | Routes the self-test logic with the stock OpenROAD flow into `build/flow` and prints its violations and slacks. |
 | `make model-sweep` | The model bench at every corner, then the model's tables against corner, string position and mismatch, and its two plots in `doc/`. |
