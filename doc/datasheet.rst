@@ -8,11 +8,14 @@ precharges the four selected sense nodes, and the word appears on D[3:0] within 
 corner. The macro reads random addresses at 100 MHz. A margin-read pin shows weak strings to a
 tester, and a built-in self-test walks all 64 words and checks their signature.
 
-Every figure on this page names its run and its netlist: *extracted* is the drawn core, sense
-amplifiers and margin bias after Magic extraction (capacitance only) inside the hand-written
-periphery, which stays schematic; *schematic* is the generated core netlist with estimated wire loads;
-*model* is ``model/rom_model.py`` on block figures simulated at the same corner; *logic* is
-simulation of the self-test logic without supply or process. ``doc/runs.rst`` holds the runs.
+Every figure on this page names its run and its netlist: *extracted macro* is the assembled
+rimstone_rom, every block drawn and the routed self-test included, after one flat Magic
+extraction (capacitance only); *extracted blocks* is every drawn block extracted on its own
+inside the hand-written levels ``rimstone_rom`` and ``rom_array``, which join the blocks with
+estimated wire loads; *schematic* is the hand-written netlists with the generated core; *model*
+is ``model/rom_model.py`` on block figures simulated at the same corner; *logic* is simulation
+of the self-test logic without supply or process; *layout* is read from the drawn GDS or its
+LEF. ``doc/runs.rst`` holds the runs.
 
 Pins
 ----
@@ -52,6 +55,13 @@ Pins
    * - VDD, VSS
      - supply
      - 1.2 V core supply and ground.
+
+Each pin's layer and place on the macro's edge, read from the LEF that Magic writes from the
+drawn macro (``doc/pin_table.py`` on ``build/lef/rimstone_rom.lef``, layout). Every signal pin
+is a Metal3 stub at the left or right edge; VDD and VSS are TopMetal1 straps along the top and
+bottom edges. The LEF holds the rest, GatPoly to TopMetal1, as obstruction.
+
+.. include:: datasheet_pins.rst
 
 Block diagram
 -------------
@@ -274,13 +284,47 @@ clock edge and leak nothing in standby behind the header.
 Area
 ----
 
-The drawn core, the 16 x 16 array with its four tree muxes, measures 28.2 x 20.9 um, 588.5 um2
-or 2.30 um2 a bit (layout, ``signoff run signoff/rom_core.toml``). A sense amplifier takes
-6.40 x 6.70 um, the width of one mux group, so the four sit side by side under the core, and
-the margin bias takes 6.80 x 18.37 um (``signoff run signoff/rom_sense.toml`` and
-``rom_margin.toml``). The address buffers, the decoder, the ATD and the self-test header are not
-drawn yet, nor is the macro assembled. The routed self-test logic takes a die of 117.3 x
-117.3 um, with 2163 um2 of cells at 33% utilization before the fillers (``make flow``).
+The macro measures 116.02 x 149.08 um, 17,296 um2 or 67.6 um2 a bit (layout, the LEF's size,
+``make build``). Its blocks (layout, each block's own GDS):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Outline (um)
+     - Area (um2)
+   * - rom_core, the 16 x 16 array with its four tree muxes
+     - 28.20 x 20.87
+     - 588.5, 2.30 a bit
+   * - rom_sense, four
+     - 6.40 x 6.70 each
+     - 171.5
+   * - rom_margin
+     - 6.80 x 18.37
+     - 124.9
+   * - rom_rowdec
+     - 22.59 x 44.68
+     - 1,009.3
+   * - rom_addrbuf, two, and rom_addrbuf_row, four
+     - 11.90 x 7.99 and 11.90 x 5.59
+     - 456.2
+   * - rom_atd
+     - 38.40 x 20.96
+     - 804.9
+   * - rom_bist, routed at 80% utilisation
+     - 56.42 x 56.42
+     - 3,183.2
+   * - rom_bist_switch, the self-test's header and its decap
+     - 55.70 x 51.38
+     - 2,861.9
+   * - sg13g2_and2_1, three
+     - 2.40 x 3.78 each
+     - 27.2
+
+The blocks take 9,227 um2, 53% of the outline; the wiring channels, the word-line fan and the
+supply spines take the rest (``doc/layout.rst``, Macro). The self-test and its header take
+6,045 um2, 35% of the macro, because the header carries 1,500 um2 of decap gate for the droop of
+VDD_BIST (``doc/selftest_supply.rst``).
 
 Code file and views
 -------------------
@@ -321,7 +365,11 @@ Known limits
 - A data output can pulse low during the precharge of a read, also when its bit stays at 1, and
   can pulse high for about 0.2 ns when A[5:4] change. D is valid only t_ACC after the last
   address change.
-- The periphery and the sense amplifiers are schematic. Only the core is drawn and extracted.
+- Every extraction is capacitance only: signoff extracts no wire resistance here. The access
+  and standby rows are judged on the whole macro extracted; the other rows are judged on the
+  drawn blocks inside the schematic levels, whose estimated wires between the blocks ran
+  within 0.07 ns of the extracted macro's access (``doc/runs.rst``). The 64-word read and the
+  margin bench ran on the whole extracted macro once, outside CI.
 - A 32-cell string through the same sense path misses the access time at ss (7.67 ns,
   schematic, ``make string32``), so the later 32-cell macro needs a stronger read path. The
   model's 32-cell curve below is not checked against transistors, and runs well faster than

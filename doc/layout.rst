@@ -36,7 +36,7 @@ bottom of the macro, with the clock gate and the two output gates in the channel
    * - Part
      - Outline (um)
    * - rimstone_rom
-     - 116.22 x 149.34
+     - 116.02 x 149.08, 17,296 um2
    * - rom_core
      - 28.20 x 20.87
    * - rom_sense (four)

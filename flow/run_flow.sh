@@ -27,8 +27,10 @@ export TMPDIR=$short_tmp
 # ORFS rebuilds only what is missing, so a rerun starts from nothing
 rm -rf "$work"/logs "$work"/objects "$work"/reports "$work"/results "$work"/flow.log
 
+# ORFS's own Makefile is not safe under a parallel make: a `make -j` above this script hands its
+# job server down and the floorplan's targets race, so the flow runs on its own serial make.
 start=$(date +%s)
-if ! make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+if ! MAKEFLAGS= MFLAGS= make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" FLOW_VARIANT=base >"$work/flow.log" 2>&1; then
   tail -n 30 "$work/flow.log" >&2
   echo "flow: make failed, see $work/flow.log" >&2

@@ -87,3 +87,41 @@ def test_unknown_tag_fails(tmp_path):
     rows, values = write(tmp_path, ALL.replace("tt,2.0,ns,schematic", "tt,2.0,ns,unknown"))
     with pytest.raises(TableError, match="no tag"):
         table(rows, values)
+
+
+MACRO_LIMITS = '''
+[[spec]]
+name = "macro_access_time"
+figure = "access.t_access_ns"
+max = 6.0
+unit = "ns"
+'''
+
+
+def test_cli_appends_the_macro_rows(tmp_path):
+    write(tmp_path, ALL + "sense_margin_one,sf,380,mV,schematic\nflow_violations,tt,0,violations,configured\n")
+    (tmp_path / "macro.toml").write_text(MACRO_LIMITS)
+    (tmp_path / "macro.csv").write_text("row,where,value,unit,netlist\n" + "".join(
+        f"macro_access_time,{corner},{value},ns,extracted\n"
+        for corner, value in zip(datasheet_table.CORNERS, (2.2, 3.5, 1.7, 2.9, 2.8))))
+    out = tmp_path / "rows.rst"
+    assert datasheet_table.main(["--limits", str(tmp_path / "limits.toml"), "--values", str(tmp_path / "values.csv"),
+                                 "--macro-limits", str(tmp_path / "macro.toml"),
+                                 "--macro-values", str(tmp_path / "macro.csv"), "--run", "x",
+                                 "--out", str(out)]) == 0
+    lines = out.read_text().splitlines()
+    assert lines.count("     - Netlist") == 1
+    start = lines.index("   * - macro_access_time")
+    assert start > lines.index("   * - access_time")
+    assert lines[start + 3] == "     - 3.5"
+    assert lines[start + 7] == "     - extracted macro"
+
+
+def test_cli_without_macro_record_fails(tmp_path, capsys):
+    write(tmp_path, ALL + "sense_margin_one,sf,380,mV,schematic\nflow_violations,tt,0,violations,configured\n")
+    (tmp_path / "macro.toml").write_text(MACRO_LIMITS)
+    assert datasheet_table.main(["--limits", str(tmp_path / "limits.toml"), "--values", str(tmp_path / "values.csv"),
+                                 "--macro-limits", str(tmp_path / "macro.toml"),
+                                 "--macro-values", str(tmp_path / "none.csv"), "--run", "x",
+                                 "--out", str(tmp_path / "rows.rst")]) == 1
+    assert "no such record" in capsys.readouterr().err
