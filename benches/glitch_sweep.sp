@@ -8,7 +8,7 @@ rimstone-rom precharge and SN0 against the width of a pulse on A0
 Vmargin margin_source 0 0
 Vclk clk_source 0 0
 XDUT a0 a1 a2 a3 a4 a5 test margin clk rst_n d0 d1 d2 d3 done pass vdd 0 rimstone_rom
-.options reltol=1e-3 method=gear
+.options reltol=1e-3 method=gear klu
 .control
 set num_threads=1
 save v(xdut.pre_n) v(xdut.sn0)

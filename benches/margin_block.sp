@@ -14,7 +14,7 @@ rimstone-rom margin-mode rise of the SN-low level over the bit 1 lone bypass, fo
 .csparam supply={vdd}
 Vclk clk_source 0 0
 XDUT a0 a1 a2 a3 a4 a5 test margin clk rst_n d0 d1 d2 d3 done pass vdd 0 rimstone_rom
-.options reltol=1e-3 method=gear
+.options reltol=1e-3 method=gear klu
 .control
 set num_threads=1
 save v(xdut.sn0) v(xdut.sn1) v(xdut.sn2) v(xdut.sn3)

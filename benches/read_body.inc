@@ -3,7 +3,7 @@
 Vmargin margin_source 0 {margin_level*vdd}
 Vclk clk_source 0 0
 XDUT a0 a1 a2 a3 a4 a5 test margin clk rst_n d0 d1 d2 d3 done pass vdd 0 rimstone_rom
-.options reltol=1e-3 method=gear
+.options reltol=1e-3 method=gear klu
 .control
 set num_threads=1
 save v(d0) v(d1) v(d2) v(d3) i(vdd)

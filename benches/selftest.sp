@@ -21,7 +21,7 @@ XDUT a0 a1 a2 a3 a4 a5 test margin clk rst_n d0 d1 d2 d3 done pass vdd 0 rimston
 CDONE done 0 20f
 CPASS pass 0 20f
 
-.options reltol=1e-3 method=gear
+.options reltol=1e-3 method=gear klu
 .control
 set num_threads=1
 

@@ -22,7 +22,7 @@ RT1 sn1 trip 1e12
 RT2 sn2 trip 1e12
 RT3 sn3 trip 1e12
 
-.options reltol=1e-3 method=gear
+.options reltol=1e-3 method=gear klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -8,7 +8,7 @@ rimstone-rom standby current after an access, CLK running with TEST low
 Vmargin margin_source 0 0
 Vclk clk_source 0 pulse(0 {vdd} 3n 100p 100p 4.9n 10n)
 XDUT a0 a1 a2 a3 a4 a5 test margin clk rst_n d0 d1 d2 d3 done pass vdd 0 rimstone_rom
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
 save i(vdd) v(xdut.vdd_bist)

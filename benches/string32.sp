@@ -118,7 +118,7 @@ XPROBE23 sn_probe23 vdd 0 vdd d_probe23 vdd 0 rom_sense
 Vprobe24 sn_probe24 0 {0.760*vdd}
 XPROBE24 sn_probe24 vdd 0 vdd d_probe24 vdd 0 rom_sense
 
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
 save v(a0) v(d0) v(sn0)

@@ -45,7 +45,7 @@ CBA5 ba5 0 10f
 CDONE done 0 20f
 CPASS pass 0 20f
 
-.options reltol=1e-3 method=gear
+.options reltol=1e-3 method=gear klu
 .control
 set num_threads=1
 save v(vdd) v(vdd_bist) v(test) v(rst_n) v(clk) v(ba0) v(ba1) v(ba2) v(ba3) v(ba4) v(ba5) v(done) v(pass)

@@ -14,7 +14,7 @@ XS1 sn1 pre_n margin pb d1 vdd 0 rom_sense
 XS2 sn2 pre_n margin pb d2 vdd 0 rom_sense
 XS3 sn3 pre_n margin pb d3 vdd 0 rom_sense
 
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
 save v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(pre_n) v(sn0) v(sn1) v(sn2) v(sn3) v(d0) v(d1) v(d2) v(d3)

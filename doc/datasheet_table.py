@@ -17,9 +17,9 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 # signoff tags a run of rom.toml "schematic" because its levels rimstone_rom and rom_array are,
 # while every leaf block under them is drawn and extracted; a run of rimstone_rom.toml, which
-# extracts the assembled macro flat, is tagged "extracted"; a command's figures are tagged
+# extracts the assembled macro flat, is tagged "layout"; a command's figures are tagged
 # "configured" and say what they judge here
-CIRCUIT_TAG = {"schematic": "extracted blocks", "extracted": "extracted macro"}
+CIRCUIT_TAG = {"schematic": "extracted blocks", "layout": "extracted macro"}
 COMMAND_TAG = {"logic_": "logic", "flow_": "routed logic", "rule_": "layout"}
 
 

@@ -160,3 +160,17 @@ Metal3 pad at a turn, so the wire's end covered Via3 by 0.005 um (V3.c1, 51 turn
 via pad was wider than the strap that it hung from, leaving a notch under the 1.64 um space
 (TM1.b). With those mended, the whole macro passed the kit's deck and matched its schematic:
 2,076 devices and 18 ports.
+
+The extracted macro fourteen times slower at ss
+-----------------------------------------------
+
+The first run of ``signoff/rimstone_rom.toml`` spent 561 s of CPU on the one-step access deck at
+ss against 78 to 88 s at the other corners, and a 64-word read or twenty margin samples at ss
+would have taken hours. ngspice's statistics (``rusage all`` in a copy of the ss deck, work
+tree, 2026-12-25) showed the same 2,614 Newton iterations and 850 accepted points as at tt, but
+593 s of the 688 s in matrix factoring against 28 s at tt: on the flat extraction, 9,072
+equations with the routed self-test's cells, the default Sparse 1.3 solver factored slowly at
+ss. Every deck now asks for KLU (``.options ... klu``), a direct solver for the same equations.
+In the same copies the ss run took 47 s and the tt run 46 s against 81 s, with the same
+iterations, points and access time (3.5376 and 2.2413 ns). The runs beside it are in
+``doc/runs.rst``.

@@ -463,3 +463,14 @@ block extracted (capacitance only).
      - 150.8 fF
      - 16.0 fF
      - 9.9 fF
+
+Checks of the macro
+~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/rimstone_rom.toml -j 3`` in the work tree on 2026-12-25 ended SIGNOFF PASS:
+zero errors in the kit's KLayout deck on the whole macro, the routed self-test included, an LVS
+match of 2,076 devices and 18 ports against ``build/cells/rimstone_rom_lvs.spice``, and the LEF
+check passed (18 pins, no metal outside a pin or an obstruction, 116.02 by 149.08 um). The flat
+extraction holds 2,072 fF of wiring (capacitance only). The access row, at every corner, and
+standby at ff were met on that extraction; ``doc/runs.rst`` has the figures beside those of
+the drawn leaves and the schematic periphery.

@@ -308,6 +308,243 @@ Splitting the diode into two W = 0.5 um units (before drawing, schematic) lowere
 shift at ss from 124.1 to 118.6 mV, because two narrow devices have less effective width than
 one device of twice the width. It stays 18.6 mV over its 100 mV limit there.
 
+The periphery drawn and the macro assembled
+-------------------------------------------
+
+These runs were made in the work tree on 2026-12-25 with every leaf block drawn. "Drawn leaves"
+is each block extracted on its own (capacitance only) inside the schematic levels
+``rimstone_rom`` and ``rom_array``, which still carry the estimated wires between the blocks.
+"Extracted macro" is the assembled ``rimstone_rom`` extracted flat, the routed self-test, the
+header and the kit's three gates included, with no estimate left.
+
+Access time, ns, on the full worst-case deck (``benches/access.sp`` over
+``tests/cases/worst_steps.txt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Schematic periphery, core, sense amplifiers and margin bias extracted (the clean-clone CI
+       run before the periphery was drawn)
+     - 2.058
+     - 3.230
+     - 1.584
+     - 2.726
+     - 2.536
+   * - Drawn leaves (``signoff sim signoff/rom.toml access``)
+     - 2.194
+     - 3.464
+     - 1.677
+     - 2.906
+     - 2.709
+   * - Extracted macro (``signoff sim signoff/rimstone_rom.toml access`` on the full deck)
+     - 2.241
+     - 3.538
+     - 1.708
+     - 2.955
+     - 2.775
+
+The drawn periphery adds 0.14 to 0.23 ns, most of it in the ATD's own wiring, which lengthens
+PRE_N (``doc/layout.rst``, Transition detector), and the wires between the blocks add 0.03 to
+0.07 ns more. In every run the worst step is the bit 1 lone bypass at WL0 (word 49 to word 48).
+Of the steps that move A[5:4], word 21 to word 42 is the slowest at every corner (0.599 ns at
+tt on the extracted macro, 0.546 ns on the drawn leaves).
+
+Wiring between the blocks, from the extracted macro: each net's capacitance in the flat
+extraction less the capacitance that the blocks' own extractions carry on their ports, against
+the estimate that ``cells/rom_array.spice`` and ``cells/rimstone_rom.spice`` keep for the
+schematic levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted macro (fF)
+     - Blocks' own (fF)
+     - Between the blocks (fF)
+     - Estimate (fF)
+   * - A0T, A1T, A2T, A3T
+     - 21.9, 20.2, 20.8, 17.6
+     - 16.3, 12.0, 12.8, 11.5
+     - 5.6, 8.2, 8.0, 6.2
+     - 8 each
+   * - A0C, A1C, A2C, A3C
+     - 11.0, 7.9, 8.8, 6.5
+     - 9.8, 7.2, 7.9, 5.4
+     - 1.2, 0.8, 0.9, 1.1
+     - 8 each
+   * - A4T, A4C, A5T, A5C
+     - 31.0, 26.4, 34.2, 25.4
+     - 22.8, 20.0, 22.9, 18.2
+     - 8.2, 6.4, 11.3, 7.2
+     - none
+   * - PRE_N
+     - 22.6
+     - 19.5
+     - 3.0
+     - 10
+   * - PB
+     - 10.4
+     - 9.3
+     - 1.1
+     - 8
+   * - GCLK, RST_N
+     - 8.7, 5.8
+     -
+     -
+     - 6, 12
+
+The estimates were generous for every row rail and short net, and the mux selects, which the
+schematic levels gave no estimate, carry 6 to 11 fF of wire over the decoder.
+
+Each new configuration ended SIGNOFF PASS in the work tree (``signoff run signoff/NAME.toml -j 3``,
+``-j 6`` for the macro), with its row met at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, deck
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - CPU
+   * - rom_rowdec, bit 1 lone bypass
+     - 2.195
+     - 3.467
+     - 1.677
+     - 2.906
+     - 2.709
+     - 240 s
+   * - rom_atd, bit 1 lone bypass
+     - 2.195
+     - 3.467
+     - 1.677
+     - 2.906
+     - 2.709
+     - 242 s
+   * - rom_addrbuf_row, bit 1 lone bypass
+     - 2.195
+     - 3.467
+     - 1.677
+     - 2.906
+     - 2.709
+     - 226 s
+   * - rom_addrbuf, bit 1 lone bypass and 21 to 42
+     - 2.195
+     - 3.467
+     - 1.677
+     - 2.906
+     - 2.709
+     - 350 s
+   * - rimstone_rom, bit 1 lone bypass, ns
+     - 2.241
+     - 3.538
+     - 1.708
+     - 2.955
+     - 2.775
+     - about 1,260 s
+   * - rimstone_rom, standby at ff, uA (at most 2)
+     -
+     -
+     - 1.087
+     -
+     -
+     -
+
+The CPU column is user time from ``/usr/bin/time`` around each run, checks included, with the
+decks still on ngspice's default solver. The macro's run spent most of it at ss, where one step
+of the extracted macro took 561 s against 78 to 88 s at the other corners, and on the standby
+bench (170 ns at reltol 1e-4), about 330 s. A second run of the macro's configuration on the
+same commit, beside three other simulations on the 8 cores, ended SIGNOFF PASS with the same
+figures in 1663 s of user time and 15 minutes of wall time, 900 s of it in the spec check.
+
+Each cut deck ran beside the full deck first: the block decks against the drawn leaves' full
+deck above, and the macro's cut deck against its own full deck at every corner (2.2413 against
+2.2412 ns at tt, 3.5376 against 3.5376 ns at ss, and the same to the fourth digit at ff, sf and
+fs). The full deck at ss ran with KLU (next section), in 217 s of user time; the other four
+corners ran on the default solver.
+
+The solver
+~~~~~~~~~~
+
+The extracted macro spent 593 of its 688 s at ss in factoring its matrix (``doc/design_notes.rst``),
+so every deck now asks ngspice for KLU. Runs of the macro's one-step deck beside each other, in
+copies of the deck that signoff wrote (work tree, 2026-12-25, ``rusage all``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, solver
+     - Access (ns)
+     - Iterations, accepted points
+     - Analysis time (s)
+     - Factor time (s)
+   * - tt, Sparse 1.3 (default)
+     - 2.2413
+     - 2,631, 871
+     - 81.3
+     - 28.3
+   * - tt, KLU
+     - 2.2413
+     - 2,631, 871
+     - 45.9
+     - 3.4
+   * - ss, Sparse 1.3 (default)
+     - 3.5376
+     - 2,614, 850
+     - 687.6
+     - 594.4
+   * - ss, KLU
+     - 3.5376
+     - 2,614, 850
+     - 47.5
+     - 3.8
+
+SOLVER_BESIDE
+
+The whole macro outside CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make macro-read`` (work tree, 2026-12-25, KLU) read the 64 words in random order at 100 MHz at
+ss on the whole extracted macro with 0 bit errors, drawing 100.76 uW, in 654 s of user time.
+``make macro-margin`` (the same day, KLU) ran the margin bench on the whole extracted macro at
+ss and fs with 20 fixed-seed mismatch samples each, because the mirror between rom_margin's
+diode and the sense pull-ups meets only through the macro's PB wire. The margin-mode rise of
+the worst SN-low level stayed at or above the specification's 100 mV in every sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest (mV), sample
+     - Highest (mV)
+     - Mean (mV)
+     - Sigma (mV)
+   * - ss
+     - 113.29, sample 13
+     - 135.60
+     - 124.9
+     - 6.4
+   * - fs
+     - 117.09, sample 13
+     - 131.75
+     - 124.9
+     - 4.15
+
+The 40 runs took 6113 s of user time on two cores (51 minutes of wall time).
+
+The planted access fault now patches the drawn ATD and its schematic together (the second
+stretch inverter at L = 5 um), and runs on rom_atd's configuration. A patched copy of the tree
+gave 7.566 ns at ss and 7.998 ns at sf on the block deck (``signoff sim signoff/rom_atd.toml
+access``), against 3.467 and 2.906 ns unpatched.
+
 Cut decks
 ---------
 

@@ -122,7 +122,7 @@ CDT d_t 0 20f
 * With the margin bias drawn, the first operating point failed at ss (-40 C) in the long
 * conducting strings. A 1e12 ohm shunt on every node lets it converge and moves no current
 * that the model reads by more than a picoampere.
-.options reltol=1e-4 method=gear rshunt=1e12
+.options reltol=1e-4 method=gear rshunt=1e12 klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -180,7 +180,7 @@ Vchain chain_bus 0 dc {{vdd}}
 {strings}
 Vsn sn_bus 0 dc {{vdd}}
 {amps}
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -209,7 +209,7 @@ XS0 sn0 pre_n margin pb d0 vdd 0 rom_sense
 XS1 sn1 pre_n margin pb d1 vdd 0 rom_sense
 XS2 sn2 pre_n margin pb d2 vdd 0 rom_sense
 XS3 sn3 pre_n margin pb d3 vdd 0 rom_sense
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -67,7 +67,7 @@ Vgate gate_source 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.1}n {{vdd}})
 XDP pre pre_source vdd 0 sg13g2_buf_2
 XDG gate gate_source vdd 0 sg13g2_buf_2
 {chr(10).join(columns)}
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
 set wr_singlescale

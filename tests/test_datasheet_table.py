@@ -102,7 +102,7 @@ def test_cli_appends_the_macro_rows(tmp_path):
     write(tmp_path, ALL + "sense_margin_one,sf,380,mV,schematic\nflow_violations,tt,0,violations,configured\n")
     (tmp_path / "macro.toml").write_text(MACRO_LIMITS)
     (tmp_path / "macro.csv").write_text("row,where,value,unit,netlist\n" + "".join(
-        f"macro_access_time,{corner},{value},ns,extracted\n"
+        f"macro_access_time,{corner},{value},ns,layout\n"
         for corner, value in zip(datasheet_table.CORNERS, (2.2, 3.5, 1.7, 2.9, 2.8))))
     out = tmp_path / "rows.rst"
     assert datasheet_table.main(["--limits", str(tmp_path / "limits.toml"), "--values", str(tmp_path / "values.csv"),

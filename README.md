@@ -79,6 +79,12 @@ holds the 32-cell string, which misses the access time at ss, and the blocks not
 | DONE, PASS | output | Self-test finished, and its signature matched the code file's. Valid only while TEST is high; both read 0 with TEST low. |
 | VDD, VSS | supply | 1.2 V core supply (1.08 to 1.32 V). |
 
+`make build` writes the macro's GDS, `build/gds/rimstone_rom.gds` (116.02 x 149.08 um, top cell
+`rimstone_rom`), and its LEF, `build/lef/rimstone_rom.lef`, from Magic's own writer. Every
+signal pin is a Metal3 stub at the left or right edge, VDD and VSS are TopMetal1 straps along the
+top and bottom edges, and the datasheet's pin table gives each pin's place. There is no Liberty
+or Verilog view yet.
+
 After power-up the sense nodes hold no data until the first address change fires PRE_N. A
 data output can pulse low during the precharge of a read, also when its bit stays at 1, so D is
 sampled 6 ns after the last address change.
@@ -152,9 +158,9 @@ Open items, every row not yet met and every part not yet built, are listed in
 | `flow/` | The OpenROAD flow set-up of the self-test logic, its report reader, and the writer of its SPICE netlist. |
 | `model/` | The Python model of access time and sense levels, its bench, sweep and sizing tables. |
 | `cells/` | One block a file. `rom_core.spice` is typed out by `cells/gen_rom_core.py` from the code file; every other cell is hand-written. |
-| `layout/` | The gdstk scripts of the drawn blocks with their shared drawing helpers, the plot of a layout, and the rule measurements. |
+| `layout/` | The gdstk scripts of the drawn blocks with their shared drawing helpers, the macro's placement and wiring script `rimstone_rom.py`, Magic's LEF script, the plot of a layout, and the rule measurements. |
 | `benches/` | ngspice decks and their shared fixture. |
 | `rimstone/` | Code-file reader, stimulus writer, signature writer and the waveform measures of the benches. |
-| `signoff/` | `rom.toml` (the macro), one configuration for each drawn block (`rom_core.toml`, `rom_sense.toml`, `rom_margin.toml`), the locked limits files and `pending`. |
+| `signoff/` | `rom.toml` (every row of the specification, on the drawn blocks inside the schematic levels), `rimstone_rom.toml` (the whole macro extracted), one configuration for each drawn block (`rom_core`, `rom_sense`, `rom_margin`, `rom_rowdec`, `rom_atd`, `rom_addrbuf`, `rom_addrbuf_row`), the locked limits files and `pending`. |
 | `tests/` | pytest tests; `tests/cases/` holds the benches' address sequences, `tests/faults/` the planted faults. |
 | `doc/` | The datasheet, design review, design notes, the periphery, the sense path, the layout, the rule measurements and recorded runs, with the plots' generators. |
