@@ -183,12 +183,18 @@ flow:
 test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-# every configuration at once, each with its log; the logs are printed in turn when all have ended
+# every configuration at once, each with its log; the logs are printed in turn when all have ended.
+# rom.toml, the longest by far, takes every core and each block's configuration one, so the
+# machine holds about twice its cores in runs at the start, where each taking five (one a corner)
+# held six times its cores.
+CHECK_CORES ?= $(shell nproc)
+
 check: build test
 	@mkdir -p build/check
 	@pids=""; \
 	for config in $(RUN_CONFIGS); do \
-	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  cores=1; [ $$config = signoff/rom.toml ] && cores=$(CHECK_CORES); \
+	  signoff run $$config -j $$cores > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(RUN_CONFIGS); do \

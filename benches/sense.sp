@@ -4,6 +4,10 @@ rimstone-rom sense-node levels 6 ns after the address change, against each trip 
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/ba_hold.inc
 .csparam supply={vdd}
+* the trip-point sweep holds a quarter to three quarters of the supply on the same 2 mV grid as a
+* sweep from 0 V, and every trip point lies near half supply
+.csparam trip_from={0.25*vdd}
+.csparam trip_to={0.75*vdd}
 Vmargin margin_source 0 0
 Vclk clk_source 0 0
 
@@ -39,7 +43,7 @@ alter RT0 1
 alter RT1 1
 alter RT2 1
 alter RT3 1
-dc Vtrip 0 $&supply 2m
+dc Vtrip $&trip_from $&trip_to 2m
 let inv0 = v(xs0.stage1)
 let inv1 = v(xs1.stage1)
 let inv2 = v(xs2.stage1)
