@@ -183,18 +183,12 @@ flow:
 test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-# every configuration at once, each with its log; the logs are printed in turn when all have ended.
-# rom.toml, the longest by far, takes every core and each block's configuration one, so the
-# machine holds about twice its cores in runs at the start, where each taking five (one a corner)
-# held six times its cores.
-CHECK_CORES ?= $(shell nproc)
-
+# every configuration at once, each with its log; the logs are printed in turn when all have ended
 check: build test
 	@mkdir -p build/check
 	@pids=""; \
 	for config in $(RUN_CONFIGS); do \
-	  cores=1; [ $$config = signoff/rom.toml ] && cores=$(CHECK_CORES); \
-	  signoff run $$config -j $$cores > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(RUN_CONFIGS); do \
@@ -216,7 +210,7 @@ model-sweep: build
 
 .PHONY: plots
 
-# datasheet plots; they read the records of signoff run signoff/rom.toml (make check) as well
+# datasheet plots; they read the records of signoff run on signoff/rom.toml and rimstone_rom.toml (make check) as well
 plots: build
 	signoff sim signoff/rom.toml access --schematic --corner tt,ss,ff,sf,fs --out build/schematic -j $(JOBS)
 	signoff sim benches/datasheet.toml waveform --corner tt --out build/waveform -j 1

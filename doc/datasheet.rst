@@ -93,21 +93,21 @@ Timing of a read
                |<------------ t_ACC <= 6 ns ------------>| D valid
     A[5:0]  ===X==========================================================
     PRE_N   ------\______________/-------------------------------------------
-                  |<- 0.87 ns -->|      (falls 0.27 ns after A at tt)
+                  |<- 0.95 ns -->|      (falls 0.28 ns after A at tt)
     SN      ______/------------------------\_____________________  string conducts
     SN      ______/------------------------------------------------  string blocked
     D       ----------\______________/-------------------------------  bit stays 1
     D       ----------\______________________________________________  bit goes to 0
-                      (falls 0.53 ns after A, low for 1.08 ns at tt)
+                      (falls 0.53 ns after A, low for 1.16 ns at tt)
 
 An address change is detected by rom_atd, which pulls PRE_N low for a pulse whose end follows
 a replica of the decoder path. While PRE_N is low every sense node and its bitline charge to
 VDD, so **a data output can pulse low during the precharge of a read, also when its bit stays
 at 1**. Where the new string already conducts during the precharge, its sense node stays below
-the trip point and D holds (D3 at 10 ns below). In the waveform run below (tt, extracted,
-``make plots``) PRE_N falls 0.27 ns after the address and stays low 0.87 ns, and D3, which
+the trip point and D holds (D3 at 10 ns below). In the waveform run below (tt, extracted blocks,
+``make plots``) PRE_N falls 0.28 ns after the address and stays low 0.95 ns, and D3, which
 stays 1 across the step from word 49 to word 14, falls 0.53 ns after the address and is low
-for 1.08 ns. After PRE_N ends, a conducting string pulls
+for 1.16 ns. After PRE_N ends, a conducting string pulls
 its sense node below the first inverter's trip point against the keeper, and a blocked string
 leaves it high. A user samples D no earlier than t_ACC after the last address change.
 
@@ -157,9 +157,13 @@ Performance
 -----------
 
 The table holds every bound row of the specification at every corner where it applies, from
-``signoff run signoff/rom.toml`` in the clean-clone ``.ci/run`` of 2026-12-25. Each figure is the worst of its runs at that corner (for the sense rows, of ten
-fixed-seed mismatch samples). "extracted blocks" marks a figure of the macro with the drawn
-core, sense amplifiers and margin bias extracted, "none" a row that runs no circuit (the logic benches and the flow, once each).
+``signoff run signoff/rom.toml`` in the clean-clone ``.ci/run`` of 2026-12-25, and under them
+the macro's own rows from ``signoff run signoff/rimstone_rom.toml`` in the same run. Each figure
+is the worst of its runs at that corner (for the sense rows, of ten fixed-seed mismatch
+samples). "extracted blocks" marks a figure with every drawn block extracted on its own inside
+the schematic levels, "extracted macro" one of the whole macro extracted flat (its access deck
+plays the bit 1 lone bypass, the worst step at every corner), "routed logic" and "logic" the
+flow and the logic benches, and "layout" a rule measured on the drawn GDS.
 
 .. include:: datasheet_rows.rst
 
@@ -171,51 +175,53 @@ The model row compares the model's access time with the transistors' for the sam
 
    * - Corner
      - Model (ns)
-     - Transistors, extracted (ns)
+     - Transistors, extracted blocks (ns)
      - Error
    * - tt
-     - 2.087
-     - 1.992
-     - 4.79%
+     - 2.220
+     - 2.121
+     - 4.65%
    * - ss
-     - 3.171
-     - 3.125
-     - 1.47%
+     - 3.399
+     - 3.348
+     - 1.53%
    * - ff
-     - 1.629
-     - 1.534
-     - 6.22%
+     - 1.717
+     - 1.622
+     - 5.86%
    * - sf
-     - 2.720
-     - 2.641
-     - 2.96%
+     - 2.888
+     - 2.806
+     - 2.92%
    * - fs
-     - 2.582
-     - 2.453
-     - 5.25%
+     - 2.753
+     - 2.618
+     - 5.13%
 
 .. image:: access_corners.png
    :width: 80%
 
-The plot shows the access time of the worst transition at each corner from three netlists: the
+The plot shows the access time of the worst transition at each corner from four netlists: the
 schematics, with the generated core and no wire loads in the drawn blocks (``make plots``,
-schematic), the drawn blocks extracted (the sign-off run) and the model (the model bench of the sign-off run). All three stay under 4 ns,
-the stretch goal, at every corner.
+schematic), the drawn blocks extracted (the sign-off run of rom.toml), the whole macro extracted
+on its worst step (the sign-off run of rimstone_rom.toml) and the model (the model bench of the
+sign-off run). All four stay under 4 ns, the stretch goal, at every corner.
 
 .. image:: sense_spread.png
    :width: 80%
 
-Each dot is one mismatch sample of the sense bench in the sign-off run, extracted. The
-smallest SN-high margin is 372.9 mV (sf, sample 6) and the smallest SN-low margin 525.6 mV
-(fs, sample 2), against 150 mV.
+Each dot is one mismatch sample of the sense bench in the sign-off run, extracted blocks. The
+smallest SN-high margin is 371.8 mV (sf, sample 3) and the smallest SN-low margin 518.6 mV
+(fs, sample 6), against 150 mV.
 
 Power and standby
 -----------------
 
-Reading 64 words in random order at 100 MHz draws 121.7 uW from the supply at tt (limit
-600 uW), extracted, sign-off run. With the addresses static, MARGIN low, TEST low and CLK
-running at 100 MHz, the macro draws 1.078 uA at ff, 1.32 V and 85 C (limit 2 uA), sign-off
-run, and 1.066 to 1.119 uA over 10 mismatch samples (``doc/selftest_supply.rst``). The
+Reading 64 words in random order at 100 MHz draws 126.6 uW from the supply at tt (limit
+600 uW), extracted blocks, sign-off run. With the addresses static, MARGIN low, TEST low and
+CLK running at 100 MHz, the macro draws 1.087 uA at ff, 1.32 V and 85 C (limit 2 uA),
+extracted macro, and 1.083 uA on the extracted blocks, sign-off run. Before the periphery was
+drawn it drew 1.066 to 1.119 uA over 10 mismatch samples (``doc/selftest_supply.rst``). The
 self-test logic sits behind its header, which is off with TEST low and leaks 0.20 uA of that
 current. The routed netlist is simulated as the kit's transistor-level cells with its fill
 cells. CLK reaches the self-test only through an sg13g2_and2_1 opened by TEST, so a running CLK
@@ -226,8 +232,9 @@ Margin read
 
 With MARGIN high the keepers are off and each sense node carries a PMOS pull-up mirrored from a
 replica string in rom_margin at about half its current. A conducting string then holds its
-sense node higher, by at least 100 mV at every corner (120.4 mV at ss at its worst corner, the
-margin row above), so a string with a weak cell reads wrong in margin mode before it reads
+sense node higher, by at least 100 mV at every corner (123.1 mV at fs, its worst corner, the
+margin row above, extracted blocks; 113.3 mV in the worst of 20 mismatch samples at ss on the
+whole extracted macro, ``make macro-margin``), so a string with a weak cell reads wrong in margin mode before it reads
 wrong in normal mode. A tester reads every word once with MARGIN low and once with MARGIN high,
 at the same 100 MHz, or runs the self-test in both modes. Margin mode draws the replica's current
 and is not a standby state. Change MARGIN only while RST_N is low if the self-test is in use.
@@ -261,13 +268,13 @@ simulation.
 The wake bench runs the routed logic behind its header at every corner, releases RST_N after
 the 10 ns and sees BA step from 63 to 0 and on with DONE and PASS low. The wait covers the
 settling of VDD_BIST at ss, the slowest corner, where it comes within 2% of VDD 5.0 ns after
-TEST. While the self-test runs, VDD_BIST droops at most 26.2 mV below VDD, at ff, and at most
-18.3 mV at ss, sf and fs (routed self-test netlist, ``signoff sim signoff/rom.toml wake``, one
-run a corner). ``doc/selftest_supply.rst`` has the header's design and every corner.
+TEST. While the self-test runs, VDD_BIST droops at most 26.0 mV below VDD, at ff, and at most
+18.4 mV at ss, sf and fs (routed self-test netlist at 80% utilisation, wake bench of the
+sign-off run, one run a corner). ``doc/selftest_supply.rst`` has the header's design and every corner.
 
 The selftest bench runs rom_bist's RTL in d_cosim on the transistor-level macro from power-up,
 with A at 0 and TEST high, at every corner, and PASS rises at each (0 failures at every
-corner, extracted, sign-off run). The bench ends by lowering TEST, and its measure fails unless
+corner, extracted blocks, sign-off run). The bench ends by lowering TEST, and its measure fails unless
 DONE and PASS then read 0 at the pins, which they did at every corner of the same run. The cocotb
 bench (7 tests, 0 failures, logic) adds a clean run, three runs with a planted data error after a reset, a run
 in margin mode and the two misuse cases, and the reset test finds no unknown output after
@@ -275,11 +282,13 @@ reset in the RTL, its synthesised netlist and its routed netlist.
 
 The logic is routed with sg13g2_stdcell by the stock OpenROAD flow at 100 MHz on the kit's slow
 and fast Liberty corners, with a late derate of 10% that covers 30 mV of droop on VDD_BIST below
-the slow Liberty's 1.08 V. The flow bench found no routing violation, a setup slack of 0.384 ns
-and a hold slack of 0.136 ns at the slow corner, and 0.991 ns and 0.091 ns at the fast corner
-(``signoff sim signoff/rom.toml flow``). The block holds 112 cells besides its fillers, 25 of
-them flip-flops. Its free rows are filled with the decap fillers, which hold VDD_BIST up at each
-clock edge and leak nothing in standby behind the header.
+the slow Liberty's 1.08 V. It is placed at 80% utilisation on a 56.42 x 56.42 um die with its
+own power straps and every signal pin on its top edge (``doc/selftest_supply.rst``, Routed
+size). The flow bench of the sign-off run found no routing violation, a setup slack of 0.402 ns
+and a hold slack of 0.082 ns at the slow corner, and 0.998 ns and 0.091 ns at the fast corner.
+The block holds 109 cells besides its fillers, 25 of them flip-flops. Its few free places hold
+fill cells and 15 decap fillers, and the header carries 1,500 um2 of decap gate, which hold
+VDD_BIST up at each clock edge and leak nothing in standby behind the header.
 
 Area
 ----
@@ -350,6 +359,9 @@ macro is built from it:
    * - Routed self-test and its SPICE netlist
      - ``make build`` (``flow/run_flow.sh``, ``flow/netlist_to_spice.py``)
      - the signature constant
+   * - Macro layout ``build/gds/rimstone_rom.gds`` and its LEF ``build/lef/rimstone_rom.lef``
+     - ``make build`` (``layout/rimstone_rom.py``, then Magic's ``lef write``)
+     - the core layout and the routed self-test, placed and wired with the other blocks
    * - Behavioural ROM of the cocotb bench
      - ``make logic`` (``tb/gen_rom.py``)
      - the 64 words
@@ -385,7 +397,7 @@ figures (address buffer and decoder delay, PRE_N width, the string's on-resistan
 position, bitline, mux and sense-node capacitance, keeper, precharge and margin pull-up
 currents, the first inverter's trip point and delay). The model bench simulates each block at
 the corner in the same run as the transistor access time, and the two agree within 6% at
-every corner (0.97% at ss to 5.96% at ff, sign-off run).
+every corner (1.53% at ss to 5.86% at ff, sign-off run).
 ``make model-sweep`` tabulates the model against corner, string position and mismatch.
 
 .. image:: model_access_position.png

@@ -20,7 +20,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 # extracts the assembled macro flat, is tagged "layout"; a command's figures are tagged
 # "configured" and say what they judge here
 CIRCUIT_TAG = {"schematic": "extracted blocks", "layout": "extracted macro"}
-COMMAND_TAG = {"logic_": "logic", "flow_": "routed logic", "rule_": "layout"}
+COMMAND_TAG = {"logic_": "logic", "flow_": "routed logic", "rule_": "layout", "model_": "model and extracted blocks"}
 
 
 class TableError(ValueError):

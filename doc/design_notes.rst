@@ -174,3 +174,21 @@ ss. Every deck now asks for KLU (``.options ... klu``), a direct solver for the 
 In the same copies the ss run took 47 s and the tt run 46 s against 81 s, with the same
 iterations, points and access time (3.5376 and 2.2413 ns). The runs beside it are in
 ``doc/runs.rst``.
+
+CI over its CPU budget with the periphery drawn
+-----------------------------------------------
+
+The first clean-clone CI run with every block drawn took 209 CPU-minutes against the
+200-minute budget, although KLU had already removed the slow factoring at ss. rom.toml's benches
+cost most of it, and each run of them cost about twice what it had: a copy of the 64-word read
+at tt spent 380 of its 419 s in device evaluation on the extracted blocks against 203 of 223 s on
+their schematics, with the same 62,000 Newton iterations (``rusage all``, work tree,
+2026-12-25). Magic writes every drawn finger as its own device, so the extracted blocks hold 950
+transistors where the schematics hold 360 wide ones, 496 of them in the decoder's drivers. Two
+changes that keep every run and every figure followed: the sense deck's trip-point sweep covers
+only a quarter to three quarters of the supply, on the same grid, and ``make check`` gave
+rom.toml every core and each other configuration one. The next clean-clone run took 218
+minutes, within the machine's spread of the first, so the core split was taken back and the
+miss stays open (``ci_cpu`` in ``signoff/pending``, ``doc/runs.rst``, CPU budget). Merging
+parallel fingers in the extraction, or fewer and wider fingers in the decoder, is what would
+close it.

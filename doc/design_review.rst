@@ -162,12 +162,20 @@ whose cover is a part not yet built says so, and that part stands in ``signoff/p
        with DONE and PASS low.
      - wake bench at every corner (wake_steps)
    * - P3
-     - CI took about 223 CPU-minutes, over a 200-minute budget, before any block was drawn.
+     - CI took about 223 CPU-minutes, over a 200-minute budget, before any block was drawn, and
+       209 minutes again once the periphery was drawn, because the extracted blocks hold every
+       drawn finger as its own device (950 against 360 in the schematic), which doubles the
+       device evaluation of every run.
      - serious
      - ``.ci/run`` prints its CPU time. The sense deck is cut to the steps of its worst levels,
        the margin deck to the two lone bypasses, the block decks to one, the access and model
        faults run on the block decks, and ``make check`` runs the configurations side by side.
-       Every cut ran beside its full deck first, recorded in ``doc/runs.rst``.
+       With the periphery drawn, every deck asks for KLU (the extracted macro factored its
+       matrix fourteen times slower at ss on the default solver) and the trip-point sweep
+       covers a quarter to three quarters of the supply, each after a run beside the earlier
+       deck with the same figures (``doc/runs.rst``). Giving rom.toml every core and each other
+       configuration one saved nothing measurable and was taken back. CI still took 209 and
+       218 CPU-minutes, so the budget stays open as ``ci_cpu`` in ``signoff/pending``.
      - ``.ci/run``'s printed wall and CPU time
    * - P4
      - The glitch bench's runt window came from a sweep outside the project, and the core GDS

@@ -1,7 +1,7 @@
 """Datasheet plots from recorded runs: access over corners, a read's waveforms, the sense-level spread.
 
-make plots runs the schematic access runs and the waveform run that it reads, after a sign-off run
-of signoff/rom.toml has left its records in build/signoff/rom."""
+make plots runs the schematic access runs and the waveform run that it reads, after sign-off runs
+of signoff/rom.toml and signoff/rimstone_rom.toml have left their records in build/signoff."""
 
 import argparse
 import csv
@@ -57,13 +57,14 @@ def model_by_corner(signoff_spec):
             for corner in CORNERS]
 
 
-def plot_access(schematic, extracted, model, out):
+def plot_access(schematic, extracted, macro, model, out):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     positions = range(len(CORNERS))
-    width = 0.26
-    for offset, (label, values) in zip((-width, 0, width), (
+    width = 0.2
+    for offset, (label, values) in zip((-1.5 * width, -0.5 * width, 0.5 * width, 1.5 * width), (
             ("schematic, no wire loads", schematic),
             ("extracted blocks", extracted),
+            ("extracted macro, worst step", macro),
             ("model", model))):
         axes.bar([p + offset for p in positions], values, width, label=label)
     axes.axhline(6.0, color="black", linewidth=1)
@@ -156,6 +157,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff", default="build/signoff/rom/spec", help="spec folder of signoff run on rom.toml")
     parser.add_argument("--schematic", default="build/schematic/spec", help="spec folder of the schematic access runs")
+    parser.add_argument("--macro", default="build/signoff/rimstone_rom/spec",
+                        help="spec folder of signoff run on rimstone_rom.toml")
     parser.add_argument("--waveform", default="build/waveform/spec/waveform/tt/waveform.txt")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
@@ -163,6 +166,7 @@ def main(argv=None):
     out = Path(args.out)
     plot_access(access_by_corner(Path(args.schematic) / "values.csv"),
                 access_by_corner(Path(args.signoff) / "values.csv"),
+                access_by_corner(Path(args.macro) / "values.csv", row="macro_access_time"),
                 model_by_corner(args.signoff),
                 out / "access_corners.png")
     plot_waveform(args.waveform, out / "read_waveform.png")

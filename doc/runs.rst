@@ -2,31 +2,36 @@ Recorded runs
 =============
 
 Every figure of the macro here comes from ngspice 45 with the kit's models, and is tagged by
-its netlist. "Extracted" is the drawn core, and since the sense path was drawn also the sense
-amplifiers and the margin bias, after Magic extraction (capacitance only) inside the
-hand-written periphery, which stays schematic. "Extracted core" marks older runs in which only
-the core was drawn. "Schematic core" is the generated core netlist with its estimated wire loads
-(0.2 fF/um) in the same periphery. "Layout" figures are read from the drawn GDS.
+its netlist. "Extracted macro" is the assembled rimstone_rom, every block drawn and the routed
+self-test included, after one flat Magic extraction (capacitance only). "Extracted blocks" (in
+older sections "extracted") is each drawn block extracted on its own inside the hand-written
+levels ``rimstone_rom`` and ``rom_array``; until the periphery was drawn, those were the core,
+the sense amplifiers and the margin bias inside a schematic periphery. "Extracted core" marks
+older runs in which only the core was drawn. "Schematic core" is the generated core netlist
+with its estimated wire loads (0.2 fF/um) in the same periphery. "Layout" figures are read from
+the drawn GDS. Every run before the solver change of 2026-12-25 (The solver, below) used
+ngspice's default solver, the later ones KLU.
 
 The sign-off figures come from ``make check`` in ``.ci/run`` on a clean clone with an empty HOME
-on 2026-12-25 (the run that the datasheet names), which runs ``signoff run`` on
-``signoff/rom.toml``, ``rom_core.toml``, ``rom_sense.toml`` and ``rom_margin.toml`` side by
-side. All four ended SIGNOFF PASS, and ``signoff/pending`` holds the 32-cell string and the
-blocks not drawn yet. The CI run took 1144 s of wall time and 7995 s (133 minutes) of CPU on 8
-cores, inside the 30-minute aim and the 200-minute budget. rom.toml's spec check took 1077 s
-of wall time, the three block configurations 85 to 122 s each for their spec check, and the
-faults 1 to 93 s each. The lock check reads ``../shared/lock``, which a clone outside the
-workspace does not have, so it was N/A there; ``signoff lock`` in the work tree passed (9 of 9
-locked files).
+on 2026-12-25 (the run that the datasheet and the README name), which runs ``signoff run`` on
+the nine configurations side by side: ``rom.toml``, ``rimstone_rom.toml`` and the seven
+blocks' own. All nine ended SIGNOFF PASS, and ``signoff/pending`` holds the 32-cell string
+alone besides the CPU budget (``ci_cpu``). The last of those runs, on the final code commit of
+the issue, took CI3_WALL of wall time and CI3_CPU of CPU (CPU budget, below). Its figures are
+the same in every row as those of the two runs before it.
 
-A last clean-clone run on the final commit of the issue (after commits to the documents, the
-plots' labels, a row of ``signoff/pending`` and a blank line of the Makefile) gave the same
-figures in every row and all four configurations SIGNOFF PASS, but took 1620 s of wall time and
-11064 s (184 minutes) of CPU: rom.toml's spec check alone took 1556 s against 1077 s. The same
-work thus cost 39% more CPU on the same machine an hour later, so the 200-minute budget holds
-with little to spare when the machine runs slow.
+In the first of the three, on KLU alone, rom.toml's spec check took 1700 s of wall time, the
+macro's 452 s and the block configurations' 217 to 307 s each.
 
-The CI run before it, on the commit before the model bench's shunt, ended SIGNOFF FAIL on
+The lock check reads ``../shared/lock``, which a clone outside the workspace does not have, so it
+was N/A there; ``signoff run`` in the work tree passed it (9 of 9 locked files).
+
+Earlier clean-clone runs, with fewer blocks drawn: 1144 s of wall time and 133 minutes of CPU
+with the core, the sense amplifiers and the margin bias drawn, and 1620 s and 184 minutes for
+the same work an hour later, which showed that the same work can cost 39% more CPU on the same
+machine when it runs slow.
+
+An earlier CI run, on the commit before the model bench's shunt, ended SIGNOFF FAIL on
 rom.toml alone, because the model bench found no operating point at ss (``doc/design_notes.rst``),
 in 1369 s of wall time and 149 minutes of CPU. The clean-clone run at the self-test landing,
 with only the core drawn, took 2383 s and about 223 minutes of CPU. The figures of the standby
@@ -42,65 +47,72 @@ the run's values) holds every bound row at every corner. The figures that it doe
 .. list-table::
    :header-rows: 1
 
-   * - Figure (extracted)
+   * - Figure (extracted blocks unless named)
      - tt
      - ss
      - ff
      - sf
      - fs
-   * - Access time, ns (limit 6, stretch 4)
-     - 2.058
-     - 3.230
-     - 1.584
-     - 2.726
-     - 2.536
+   * - Access time, ns (limit 6, stretch 4), extracted blocks, worst-case deck
+     - 2.194
+     - 3.464
+     - 1.677
+     - 2.906
+     - 2.709
+   * - Access time, ns, extracted macro, bit 1 lone bypass (rimstone_rom.toml)
+     - 2.241
+     - 3.538
+     - 1.708
+     - 2.955
+     - 2.775
    * - Margin-mode rise of the worst SN-low level, mV (at least 100)
-     - 152.6
-     - 120.4
+     - 152.7
+     - 123.4
      - 201.9
-     - 143.8
-     - 122.9
+     - 145.3
+     - 123.1
    * - Model access time, ns (model bench, worst step 14 to 15)
-     - 2.087
-     - 3.171
-     - 1.629
-     - 2.720
-     - 2.582
+     - 2.220
+     - 3.399
+     - 1.717
+     - 2.888
+     - 2.753
    * - Transistor access time of that step, ns (same run)
-     - 1.992
-     - 3.125
-     - 1.534
-     - 2.641
-     - 2.453
+     - 2.121
+     - 3.348
+     - 1.622
+     - 2.806
+     - 2.618
    * - Droop of VDD_BIST, mV (our own row, at most 30)
-     - 21.27
-     - 15.87
-     - 26.23
-     - 18.32
-     - 17.65
-   * - Access time of rom_core's and rom_sense's configurations, ns (one step)
-     - 2.056
-     - 3.232
-     - 1.584
-     - 2.727
-     - 2.537
+     - 21.15
+     - 15.81
+     - 26.00
+     - 18.40
+     - 17.47
+   * - Access time of the configurations of rom_core, rom_sense, rom_rowdec, rom_atd, rom_addrbuf and rom_addrbuf_row, ns (their cut decks)
+     - 2.195
+     - 3.467
+     - 1.677
+     - 2.906
+     - 2.709
    * - Margin shift of rom_margin's configuration, mV (one step)
-     - 152.6
-     - 120.5
+     - 152.7
+     - 123.5
      - 201.9
-     - 143.8
-     - 122.9
+     - 145.3
+     - 123.1
 
-Supply power at tt over the 64-word read was 121.7 uW against 600 uW. Standby current at ff,
-1.32 V, 85 C, with CLK running and TEST low, was 1.078 uA against 2 uA, with the routed
-self-test logic as transistors behind its header. Over 50 runs (5 corners, 10 mismatch samples
-each) the worst SN-high level sat 372.9 mV above its own first inverter's trip point (sf,
-sample 6), and the worst SN-low level 525.6 mV below it (fs, sample 2). The limit is 150 mV
-for both. Every read, margin read, glitch read, self-test run and wake gave 0 errors at every
-corner.
+Supply power at tt over the 64-word read was 126.6 uW against 600 uW. Standby current at ff,
+1.32 V, 85 C, with CLK running and TEST low, was 1.083 uA on the extracted blocks and 1.087 uA
+on the extracted macro against 2 uA, with the routed self-test logic as transistors behind its
+header. Over 50 runs (5 corners, 10 mismatch samples each) the worst SN-high level sat 371.8 mV
+above its own first inverter's trip point (sf, sample 3), and the worst SN-low level 518.6 mV
+below it (fs, sample 6). The limit is 150 mV for both. Every read, margin read, glitch read,
+self-test run and wake gave 0 errors at every corner. The largest distance from N+ to a
+substrate tie is 10.30 um, in rom_rowdec and so in the macro, against 20 um.
 
 The model bench's transistor access time is that of the model's worst step alone, from the
-first address pin at half supply, so it sits 0.05 to 0.11 ns under the access bench's figure,
+first address pin at half supply, so it sits 0.05 to 0.12 ns under the access bench's figure,
 which takes the last data crossing over every step.
 
 Self-test and its logic
@@ -114,7 +126,7 @@ Self-test and its logic
      - Run
    * - selftest.failures, every corner, DONE and PASS at 0 after TEST falls
      - 0
-     - sign-off run, rom_bist RTL in d_cosim on the macro, extracted
+     - sign-off run, rom_bist RTL in d_cosim on the macro, extracted blocks
    * - wake.ba_steps_wrong, every corner
      - 0
      - sign-off run, routed logic behind its header
@@ -127,11 +139,11 @@ Self-test and its logic
    * - flow.route_violations
      - 0
      - sign-off run, routed logic
-   * - Setup and hold slack, slow corner, ns, 10% late derate
-     - 0.384, 0.136
+   * - Setup and hold slack, slow corner, ns, 10% late derate, 80% utilisation
+     - 0.402, 0.082
      - sign-off run, routed logic
    * - Setup and hold slack, fast corner, ns
-     - 0.991, 0.091
+     - 0.998, 0.091
      - sign-off run, routed logic
    * - Header's share of the standby current at ff
      - 0.20 of 1.076 uA
@@ -157,16 +169,17 @@ The planted faults were caught in the same run, each in its own configuration:
      - 7 of 7 tests failed (logic)
    * - fault_circuit_model, the margin pull-up typed and drawn at 0.15 um
      - rom_margin_shift (rom_margin.toml, one-step deck)
-     - 46.4, 32.0, 64.2, 41.6 and 37.1 mV at tt, ss, ff, sf and fs (extracted), all under
-       100 mV. On the full margin deck and the schematic sense path, an earlier sign-off run
+     - 46.4, 32.1, 64.2, 41.7 and 37.1 mV at tt, ss, ff, sf and fs (extracted blocks), all
+       under 100 mV. On the full margin deck and the schematic sense path, an earlier sign-off run
        gave 48.8, 33.2, 67.7, 43.9 and 38.8 mV. The model bench on a patched copy at tt
        (scratch run, not in CI, schematic sense path) moved the model's pull-up current from
        9.49 to 3.17 uA and its margin shift from 165.3 to 55.2 mV
-   * - fault_circuit_access, the precharge stretch inverter at 5 um
-     - core_access_time (rom_core.toml, one-step deck)
-     - 5.71, 7.10, 5.09, 7.41 and 6.04 ns at tt, ss, ff, sf and fs (extracted), over 6 ns at
-       ss, sf and fs. On the full access deck an earlier sign-off run gave 5.67, 7.00, 5.06,
-       7.35 and 5.97 ns
+   * - fault_circuit_access, the second precharge stretch inverter at L = 5 um, drawn and typed
+     - rom_atd_access_time (rom_atd.toml, one-step deck)
+     - 6.04, 7.57, 5.35, 8.00 and 6.40 ns at tt, ss, ff, sf and fs (extracted blocks), over
+       6 ns at every corner but ff. Before the ATD was drawn the fault patched its schematic
+       alone and ran on rom_core.toml, where an earlier sign-off run gave 5.71, 7.10, 5.09,
+       7.41 and 6.04 ns
    * - fault_layout, cell 7 of string 5 drawn against the code file
      - lvs (rom_core.toml)
      - 181 NMOS in the layout against 180 in the schematic
@@ -507,10 +520,30 @@ copies of the deck that signoff wrote (work tree, 2026-12-25, ``rusage all``):
      - 47.5
      - 3.8
 
-SOLVER_BESIDE
+Every configuration then ran beside its figures on the default solver. ``signoff run
+signoff/rom.toml -j 4`` on a clean clone of the commit before the change (default solver,
+SIGNOFF PASS, 15,352 s of user time beside other runs) and rom.toml's run in the clean-clone
+``.ci/run`` after it (KLU) gave 162 of their 164 figures identical, every corner and mismatch
+sample included; active power at tt read 126.567 against 126.568 uW, and standby at ff
+1.08407 against 1.08301 uA (0.1%, at reltol 1e-4). The four periphery configurations, rom_core
+and rom_sense gave 2.1947, 3.4669, 1.677, 2.906 and 2.7094 ns on both solvers, rom_margin's
+shift the same figures, and the macro's configuration the same access at every corner and
+1.08658 against 1.08657 uA of standby.
+
+The sense deck's trip-point sweep now runs from a quarter to three quarters of the supply
+on the same 2 mV grid, where it swept from 0 V to the supply; the 200 trip points of the clean-clone
+CI run (50 samples of four amplifiers) lie between 0.480 and 0.601 of the supply. ``signoff sim signoff/rom.toml sense --samples 2`` at every corner
+gave the same trip points and margins, to the last printed digit, as mismatch samples 1 and 2
+of the clean-clone CI run on the full sweep; the ten runs took 374.6 s of user time.
 
 The whole macro outside CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make plots`` ran in the clean clone of the second CI run after it, on its records: the
+schematic access at every corner and the waveform at tt, whose configuration
+(``benches/datasheet.toml``) now extracts every drawn block as rom.toml does. On it PRE_N falls
+0.28 ns after the address and stays low 0.95 ns, and D3 pulses low 0.53 ns after the address
+for 1.16 ns (0.27, 0.87, 0.53 and 1.08 ns with the periphery schematic).
 
 ``make macro-read`` (work tree, 2026-12-25, KLU) read the 64 words in random order at 100 MHz at
 ss on the whole extracted macro with 0 bit errors, drawing 100.76 uW, in 654 s of user time.
@@ -1018,4 +1051,38 @@ on the full decks). The configurations run side by side in ``make check``. No ro
 sample count or locked bench was dropped, and the wake bench and the three block
 configurations were added. signoff reports wall time a check, not CPU, so the split by bench
 is not measured here.
+
+With the periphery drawn and the macro assembled, the budget is missed. Three attempts, each
+on a clean clone with an empty HOME on 2026-12-25, every configuration SIGNOFF PASS and every
+figure the same in each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Wall time
+     - CPU time
+   * - 1. every deck on KLU (before it, rom.toml alone took 15,352 s of user time on the
+       default solver beside other runs)
+     - 1776 s
+     - 12,562 s, 209 minutes
+   * - 2. the trip-point sweep narrowed, and ``make check`` giving rom.toml every core and
+       each other configuration one, where each took one core a corner
+     - 1853 s
+     - 13,134 s, 218 minutes
+   * - 3. the core split taken back, since it saved nothing that the machine's own spread
+       (39% between two runs of the same work, above) could show
+     - CI3_WALL
+     - CI3_CPU
+
+The cost is in rom.toml: measured alone, the macro's configuration took 381 s of user time and
+rom_rowdec's 146 s (work tree, KLU), so the seven block configurations and the macro come to
+about 35 minutes, and rom.toml's benches to about 165. Its 64-word reads, margin reads and
+self-test runs hold two thirds of that, and each run costs about twice what it did on the
+schematic periphery, because the extracted blocks carry every drawn finger as its own device
+(``doc/design_notes.rst``). No row, corner, sample count or locked bench was dropped to make up
+for it; ``ci_cpu`` in ``signoff/pending`` keeps the miss printed with its best figure. What
+could close it, not tried here: an extraction that merges parallel fingers, which signoff
+allows as a project's own extracted netlist if it matches the schematic and keeps at least half
+of Magic's capacitance, and a decoder drawn with fewer, wider fingers.
 

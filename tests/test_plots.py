@@ -64,3 +64,12 @@ def test_read_columns_short_line_fails(tmp_path):
     data.write_text(" time v(a0)\n 0.0 0.0\n 1e-9\n")
     with pytest.raises(plots.RecordError, match=":3:"):
         plots.read_columns(data)
+
+
+def test_access_by_corner_reads_the_macro_row(tmp_path):
+    lines = [f"macro_access_time,{corner},{value},ns,layout\n"
+             for corner, value in zip(plots.CORNERS, (2.2, 3.5, 1.7, 2.9, 2.8))]
+    lines.append("macro_standby_current,ff,1.1,uA,layout\n")
+    assert plots.access_by_corner(write_values(tmp_path, lines), row="macro_access_time") == [2.2, 3.5, 1.7, 2.9, 2.8]
+    with pytest.raises(plots.RecordError, match="no access_time"):
+        plots.access_by_corner(write_values(tmp_path, lines))

@@ -27,45 +27,56 @@ every corner, standby, the self-test and the code-file flow.
 ## Results
 
 The figures below come from `make check` in `.ci/run` on a clean clone with an empty HOME on
-2026-12-25, which runs the four configurations in `signoff/` side by side. "Extracted blocks"
-means the drawn core, sense amplifiers and margin bias after Magic extraction (capacitance only)
-inside the schematic periphery; "layout" means a figure read from the drawn GDS. Each gives the
-worst of tt, ss, ff, sf and fs unless a corner is named, and `doc/runs.rst` has each corner.
+2026-12-25, which runs the nine configurations in `signoff/` side by side; every one ended
+SIGNOFF PASS. "Extracted macro" is the assembled rimstone_rom, every block drawn and the routed
+self-test included, after one flat Magic extraction (capacitance only), judged by
+`signoff/rimstone_rom.toml`; "extracted blocks" is every drawn block extracted on its own inside
+the hand-written levels `rimstone_rom` and `rom_array`, which join the blocks with estimated
+wires, judged by `signoff/rom.toml`; "layout" is a figure read from the drawn GDS. Each gives
+the worst of tt, ss, ff, sf and fs unless a corner is named, and `doc/runs.rst` has each corner.
 
 | Row of the specification | Limit | Result | Netlist | Worst at |
 |---|---|---|---|---|
-| Access time, address to data | at most 6 ns | 3.23 ns, met | extracted blocks | ss |
-| Access time, stretch goal | at most 4 ns | 3.23 ns, met | extracted blocks | ss |
+| Access time, address to data | at most 6 ns | 3.54 ns, met | extracted macro | ss |
+| Access time, stretch goal | at most 4 ns | 3.54 ns, met | extracted macro | ss |
+| Standby current, self-test logic included | at most 2 uA at ff | 1.087 uA, met | extracted macro | ff |
+| Access time, worst-case deck of seven steps | at most 6 ns | 3.46 ns, met | extracted blocks | ss |
 | 64 words at 100 MHz, normal mode | 0 bit errors | 0, met | extracted blocks | every corner |
 | 64 words at 100 MHz, margin mode | 0 bit errors | 0, met | extracted blocks | every corner |
-| SN-high level above trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 372.9 mV, met | extracted blocks | sf |
-| SN-low level below trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 525.6 mV, met | extracted blocks | fs |
-| Margin-mode rise of the worst SN-low level | at least 100 mV | 120.4 mV, met | extracted blocks | ss |
-| Average supply power, 100 MHz random addresses | at most 0.6 mW at tt | 0.122 mW, met | extracted blocks | tt |
-| Standby current, self-test logic included | at most 2 uA at ff | 1.08 uA, met | extracted blocks | ff |
+| SN-high level above trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 371.8 mV, met | extracted blocks | sf |
+| SN-low level below trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 518.6 mV, met | extracted blocks | fs |
+| Margin-mode rise of the worst SN-low level | at least 100 mV | 123.1 mV, met | extracted blocks | fs |
+| Average supply power, 100 MHz random addresses | at most 0.6 mW at tt | 0.127 mW, met | extracted blocks | tt |
+| Standby current, self-test logic included | at most 2 uA at ff | 1.083 uA, met | extracted blocks | ff |
 | Read after a 1 ns address skew and 0.2 ns and 0.5 ns pulses on A0 (our own row) | 0 bit errors | 0, met | extracted blocks | every corner |
-| Model access time against transistors | within 15% | 6.22%, met | model and extracted blocks | ff |
+| Model access time against transistors | within 15% | 5.86%, met | model and extracted blocks | ff |
 | Self-test on the transistor-level macro, from power-up with A at 0, DONE and PASS at 0 after TEST falls | 0 failures | 0, met | extracted blocks | every corner |
 | Self-test woken behind its header, BA from 63 to 0 and on (our own row) | 0 wrong steps | 0, met | routed self-test | every corner |
-| Droop of VDD_BIST while the self-test runs (our own row) | at most 30 mV | 26.2 mV, met | routed self-test | ff |
+| Droop of VDD_BIST while the self-test runs (our own row) | at most 30 mV | 26.0 mV, met | routed self-test | ff |
 | Self-test logic, cocotb bench (7 tests) | 0 failures | 0, met | logic | |
 | Self-test logic, unknown outputs after reset | 0 | 0, met | logic | |
-| Self-test logic routed, violations | 0 | 0, met | routed logic | |
-| Self-test logic, worst setup and hold slack, 10% late derate | at least 0 ns | 0.384 ns and 0.136 ns, met | routed logic | slow corner |
-| Largest distance from N+ to a substrate tie (LU.b), every drawn block | at most 20 um | 9.42 um, met | layout | rom_core |
-| Spacing beside wide lines, every drawn block | 0 violations | 0, met | layout | |
-| Access time in the configurations of rom_core and rom_sense, each block extracted | at most 6 ns | 3.23 ns, met | extracted blocks | ss |
-| Margin shift in the configuration of rom_margin | at least 100 mV | 120.5 mV, met | extracted blocks | ss |
-| DRC (kit KLayout deck) and LVS (netgen) of rom_core, rom_sense and rom_margin | clean, match | clean, match | layout | |
+| Self-test logic routed at 80% utilisation, violations | 0 | 0, met | routed logic | |
+| Self-test logic, worst setup and hold slack, 10% late derate | at least 0 ns | 0.402 ns and 0.082 ns, met | routed logic | slow corner |
+| Largest distance from N+ to a substrate tie (LU.b), every drawn block and the macro | at most 20 um | 10.30 um, met | layout | rom_rowdec |
+| Spacing beside wide lines, every drawn block and the macro | 0 violations | 0, met | layout | |
+| Access time in the configurations of rom_core, rom_sense, rom_rowdec, rom_atd, rom_addrbuf and rom_addrbuf_row | at most 6 ns | 3.47 ns, met | extracted blocks | ss |
+| Margin shift in the configuration of rom_margin | at least 100 mV | 123.1 mV, met | extracted blocks | fs |
+| DRC (kit KLayout deck) and LVS (netgen) of every drawn block and of the whole macro | clean, match | clean, match | layout | |
+| LEF of the macro: size, every pin on its own net's metal, all metal under a pin or an obstruction | pass | pass, 18 pins | layout | |
 
-The core (the 16 x 16 array with its four tree muxes) measures 28.2 x 20.9 um, 588.5 um2 or
-2.30 um2 a bit, and its extraction holds 147 fF of wiring. A sense amplifier takes 6.40 x 6.70 um,
-the width of one mux group, with 7.9 fF of wiring, and the margin bias 6.80 x 18.37 um with
-10.1 fF. The routed self-test logic takes a 117.3 x 117.3 um die. The planted faults (a slow
-precharge stretch, a margin pull-up typed and drawn at the keeper's width, a cell drawn against
-the code file and a wrong MISR tap) are each caught by the row they aim at. `signoff/pending`
-holds the 32-cell string, which misses the access time at ss, and the blocks not drawn yet
-(the address buffers, the decoder, the ATD, the self-test header) with the assembled macro.
+Outside CI, once (`doc/runs.rst`): the whole extracted macro read its 64 words at ss with 0 bit
+errors (`make macro-read`), and its margin-mode rise stayed at 113.3 mV or more at ss and
+117.1 mV or more at fs over 20 mismatch samples each (`make macro-margin`).
+
+The macro measures 116.02 x 149.08 um, 17,296 um2 or 67.6 um2 a bit. Its core (the 16 x 16
+array with its four tree muxes) takes 28.2 x 20.9 um, 588.5 um2 or 2.30 um2 a bit, and the
+self-test with its supply header 6,045 um2, a third of the macro; the datasheet's Area section
+has each block. The planted faults (a slow precharge stretch drawn and typed in the ATD, a
+margin pull-up typed and drawn at the keeper's width, a cell drawn against the code file and a
+wrong MISR tap) are each caught by the row they aim at. `signoff/pending` holds the 32-cell
+string, which misses the access time at ss, and CI's CPU time: the clean-clone runs took 209
+and 218 CPU-minutes in 30 and 31 minutes of wall time, over the budget of under 200 minutes
+(`doc/runs.rst`, CPU budget).
 
 ## Using the macro
 
@@ -142,7 +153,7 @@ time.
 | `make flow` | Routes the self-test logic with the stock OpenROAD flow into `build/flow` and prints its violations and slacks. |
 | `make model-sweep` | The model bench at every corner, then the model's tables against corner, string position and mismatch, and its two plots in `doc/`. |
 | `make sizing-tables` | The gm/ID and delay tables of the keeper and the margin pull-up, written to `doc/sizing_tables.rst`. |
-| `make plots` | The datasheet's plots in `doc/`, after a `signoff run signoff/rom.toml`. |
+| `make plots` | The datasheet's plots in `doc/`, after `signoff run` on `signoff/rom.toml` and `signoff/rimstone_rom.toml`. |
 | `signoff sim signoff/rom.toml BENCH --corner tt` | One bench at one corner, while designing. |
 
 Open items, every row not yet met and every part not yet built, are listed in
