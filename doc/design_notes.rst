@@ -192,3 +192,12 @@ minutes, within the machine's spread of the first, so the core split was taken b
 miss stays open (``ci_cpu`` in ``signoff/pending``, ``doc/runs.rst``, CPU budget). Merging
 parallel fingers in the extraction, or fewer and wider fingers in the decoder, is what would
 close it.
+
+The self-test's flow under a parallel make
+------------------------------------------
+
+On a fresh machine, ``make -j6 build`` stopped in the flow at once: the OpenROAD flow scripts'
+own Makefile, run by ``flow/run_flow.sh`` under the job server of the make above it, raced its
+floorplan targets and found no rule for ``2_1_floorplan.sdc``. CI runs ``make check`` serially
+and never met it. The script now clears ``MAKEFLAGS`` and ``MFLAGS`` for the flow's make, and
+the same ``make -j6 build`` then routed the logic with the slacks of the sign-off run.

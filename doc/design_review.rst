@@ -174,8 +174,8 @@ whose cover is a part not yet built says so, and that part stands in ``signoff/p
        matrix fourteen times slower at ss on the default solver) and the trip-point sweep
        covers a quarter to three quarters of the supply, each after a run beside the earlier
        deck with the same figures (``doc/runs.rst``). Giving rom.toml every core and each other
-       configuration one saved nothing measurable and was taken back. CI still took 209 and
-       218 CPU-minutes, so the budget stays open as ``ci_cpu`` in ``signoff/pending``.
+       configuration one saved nothing measurable and was taken back. CI still took 209, 218
+       and 209 CPU-minutes (the last on the final code commit), so the budget stays open as ``ci_cpu`` in ``signoff/pending``.
      - ``.ci/run``'s printed wall and CPU time
    * - P4
      - The glitch bench's runt window came from a sweep outside the project, and the core GDS

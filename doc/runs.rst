@@ -17,7 +17,7 @@ on 2026-12-25 (the run that the datasheet and the README name), which runs ``sig
 the nine configurations side by side: ``rom.toml``, ``rimstone_rom.toml`` and the seven
 blocks' own. All nine ended SIGNOFF PASS, and ``signoff/pending`` holds the 32-cell string
 alone besides the CPU budget (``ci_cpu``). The last of those runs, on the final code commit of
-the issue, took CI3_WALL of wall time and CI3_CPU of CPU (CPU budget, below). Its figures are
+the issue, took 1775 s of wall time and 12,592 s (209 minutes) of CPU (CPU budget, below). Its figures are
 the same in every row as those of the two runs before it.
 
 In the first of the three, on KLU alone, rom.toml's spec check took 1700 s of wall time, the
@@ -1072,8 +1072,8 @@ figure the same in each:
      - 13,134 s, 218 minutes
    * - 3. the core split taken back, since it saved nothing that the machine's own spread
        (39% between two runs of the same work, above) could show
-     - CI3_WALL
-     - CI3_CPU
+     - 1775 s
+     - 12,592 s, 209 minutes
 
 The cost is in rom.toml: measured alone, the macro's configuration took 381 s of user time and
 rom_rowdec's 146 s (work tree, KLU), so the seven block configurations and the macro come to

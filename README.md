@@ -74,8 +74,8 @@ self-test with its supply header 6,045 um2, a third of the macro; the datasheet'
 has each block. The planted faults (a slow precharge stretch drawn and typed in the ATD, a
 margin pull-up typed and drawn at the keeper's width, a cell drawn against the code file and a
 wrong MISR tap) are each caught by the row they aim at. `signoff/pending` holds the 32-cell
-string, which misses the access time at ss, and CI's CPU time: the clean-clone runs took 209
-and 218 CPU-minutes in 30 and 31 minutes of wall time, over the budget of under 200 minutes
+string, which misses the access time at ss, and CI's CPU time: three clean-clone runs took 209,
+218 and 209 CPU-minutes in 30, 31 and 30 minutes of wall time, over the budget of under 200 minutes
 (`doc/runs.rst`, CPU budget).
 
 ## Using the macro
