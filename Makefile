@@ -15,7 +15,7 @@ all: build
 
 DRAWN = rom_core rom_sense rom_margin rom_rowdec rom_atd rom_addrbuf rom_addrbuf_row
 
-build: build/requirements.stamp build/cells/rom_core.spice $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice) \
+build: build/requirements.stamp build/cells/rom_core.spice $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice) $(DRAWN:%=build/merged/%.spice) \
 	build/rtl/rom_bist_signature_pkg.sv $(STIMULUS) build/bist/rom_bist.vvp build/cells/rom_bist.spice \
 	build/gds/rimstone_rom.gds build/lef/rimstone_rom.lef build/cells/rimstone_rom_lvs.spice
 
@@ -49,9 +49,13 @@ build/gds/rom_addrbuf.gds: layout/rom_addrbuf.py layout/drawing.py | build/requi
 build/gds/rom_addrbuf_row.gds: layout/rom_addrbuf_row.py layout/rom_addrbuf.py layout/drawing.py | build/requirements.stamp
 	$(PYTHON) layout/rom_addrbuf_row.py --out $@
 
-# each drawn block extracted, for the decks of the other blocks' own configurations
-build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml
-	signoff extract signoff/$*.toml $*
+# each drawn block as Magic extracts it, then with its parallel fingers joined into one device of
+# m fingers: the netlist that every configuration simulates (extracted = "build/merged/...")
+build/extracted/%.spice: build/gds/%.gds cells/%.spice layout/extract.toml
+	signoff extract layout/extract.toml $*
+
+build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< --out $@
 
 build/rtl/rom_bist_signature_pkg.sv: $(CODE) rimstone/signature.py rimstone/codefile.py
 	$(PYTHON) -m rimstone.signature --code $(CODE) --out $@

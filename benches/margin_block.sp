@@ -2,13 +2,13 @@ rimstone-rom margin-mode rise of the SN-low level over the bit 1 lone bypass, fo
 .include $ROOT/cells/rimstone_rom.spice
 .include $ROOT/cells/rom_array.spice
 .include $ROOT/cells/rom_bist_cosim.spice
-.include $ROOT/build/extracted/rom_addrbuf.spice
-.include $ROOT/build/extracted/rom_addrbuf_row.spice
-.include $ROOT/build/extracted/rom_rowdec.spice
-.include $ROOT/build/extracted/rom_atd.spice
-.include $ROOT/build/extracted/rom_margin.spice
-.include $ROOT/build/extracted/rom_sense.spice
-.include $ROOT/build/extracted/rom_core.spice
+.include $ROOT/build/merged/rom_addrbuf.spice
+.include $ROOT/build/merged/rom_addrbuf_row.spice
+.include $ROOT/build/merged/rom_rowdec.spice
+.include $ROOT/build/merged/rom_atd.spice
+.include $ROOT/build/merged/rom_margin.spice
+.include $ROOT/build/merged/rom_sense.spice
+.include $ROOT/build/merged/rom_core.spice
 .include $ROOT/build/stimulus/block_twice.inc
 .include $ROOT/benches/fixture.inc
 .csparam supply={vdd}
