@@ -31,7 +31,7 @@ RT3 sn3 trip 1e12
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(sn0) v(sn1) v(sn2) v(sn3) v(xs0.stage1) v(xs1.stage1) v(xs2.stage1) v(xs3.stage1)
+save v(vdd) v(sn0) v(sn1) v(sn2) v(sn3) v(xs0.stage1) v(xs1.stage1) v(xs2.stage1) v(xs3.stage1)
 tran 10p $&window_stop 0 50p
 let sn0 = v(sn0)
 let sn1 = v(sn1)
@@ -39,6 +39,12 @@ let sn2 = v(sn2)
 let sn3 = v(sn3)
 wrdata sense.txt sn0 sn1 sn2 sn3
 
+* The supplies hold their full value for the sweep. Where the sweep's operating point falls back
+* to ngspice's transient op, that op runs the sources' PWL, and with the ramp from 0 V it once left
+* the first point unpowered (doc/design_notes.rst, The trip-point sweep's first point). The supply
+* goes into trip.txt, and the measure refuses a point where it is not at its value.
+alter @vdd[pwl] = [ 0 $&supply 2n $&supply ]
+alter @vbench[pwl] = [ 0 $&supply 2n $&supply ]
 alter RT0 1
 alter RT1 1
 alter RT2 1
@@ -48,6 +54,7 @@ let inv0 = v(xs0.stage1)
 let inv1 = v(xs1.stage1)
 let inv2 = v(xs2.stage1)
 let inv3 = v(xs3.stage1)
-wrdata trip.txt inv0 inv1 inv2 inv3
+let supply_dc = v(vdd)
+wrdata trip.txt inv0 inv1 inv2 inv3 supply_dc
 .endc
 .end

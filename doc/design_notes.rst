@@ -201,3 +201,25 @@ own Makefile, run by ``flow/run_flow.sh`` under the job server of the make above
 floorplan targets and found no rule for ``2_1_floorplan.sdc``. CI runs ``make check`` serially
 and never met it. The script now clears ``MAKEFLAGS`` and ``MFLAGS`` for the flow's make, and
 the same ``make -j6 build`` then routed the logic with the slacks of the sign-off run.
+
+The trip-point sweep's first point
+----------------------------------
+
+The first clean-clone CI run with the merged fingers (below, and ``doc/runs.rst``, CPU budget)
+ended SIGNOFF FAIL on rom.toml: at fs, mismatch sample 6, the sense measure found two trip points
+for amplifier 0. The sweep's first point, at 0.27 V on SN, read every first inverter's output at
+0 V. ngspice had failed the sweep's operating point (gmin and source stepping, KLU reporting a
+singular matrix) and fallen back to its transient op, which runs the sources' waveforms, and
+the supplies' PWL starts at 0 V: a copy of the run printed the supply at 0 V at that point and at
+1.08 V from the second point on. The merged netlist draws its mismatch in another order, so
+this sample was new; the clean-clone CI run before it had the same fallback at ss, sample 10,
+where the first point read 0.34 V, which made no crossing and passed unseen. Every other figure
+of both runs was a settled point.
+
+Fix: before the sweep, the deck sets both supplies' PWL flat at their value, so that a fallback
+holds them up, and writes the supply beside the outputs; the measure refuses a sweep in which
+any point's supply is off its value by more than 0.1%, and a test shows it. A copy of the failing
+run with the flat supply read the supply and every first inverter's output at 1.08 V at the first
+point, and ``signoff sim signoff/rom.toml sense --corner fs --samples 10`` (work tree, 2026-12-25) gave the
+same trip points and margins as the CI run at the nine other samples, and 543.4, 528.0, 539.8 and
+562.2 mV of trip point at sample 6.

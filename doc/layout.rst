@@ -3,8 +3,15 @@ Layout
 
 Every block of rimstone_rom is drawn, each by its own gdstk script in ``layout/``, and the
 scripts share the rectangles, contacts, vias and labels of ``layout/drawing.py``. ``make`` writes
-``build/gds/BLOCK.gds`` with the block as its top cell and the extracted netlist
-``build/extracted/BLOCK.spice`` beside it. ``layout/rimstone_rom.py`` then places the blocks
+``build/gds/BLOCK.gds`` with the block as its top cell and Magic's extracted netlist
+``build/extracted/BLOCK.spice`` beside it (``signoff extract`` on ``layout/extract.toml``).
+``layout/merge_fingers.py`` then joins each set of parallel fingers, the same model, gate, bulk,
+width, length and diffusion nets, into one device of ``m`` fingers with each net's drawn diffusion
+area and perimeter, in ``build/merged/BLOCK.spice``: the netlist that every configuration
+simulates (``extracted = ...``), which signoff matches against the schematic and Magic's
+capacitance. The decoder goes from 496 fingers to 176 devices, the ATD from 160 to 135, the
+address buffers from 26 and 18 to 14, the sense amplifier from 12 to 10 and the margin bias
+from 24 to 23; the core has no parallel fingers. ``layout/rimstone_rom.py`` then places the blocks
 with the routed self-test and three of the kit's gates into the macro, ``build/gds/rimstone_rom.gds``,
 and Magic writes its LEF, ``build/lef/rimstone_rom.lef``. Every GDS carries a fixed timestamp, so
 two builds are byte-identical.

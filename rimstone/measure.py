@@ -13,6 +13,7 @@ from rimstone.stimulus import (ADDRESS_BITS, PERIOD, SAMPLE, SENSE_AT, SequenceE
 LOW_BAND = 0.3   # a data output between these shares of the supply is neither 0 nor 1
 HIGH_BAND = 0.7
 GLITCH_READ_AT = 6e-9   # after the last address edge at the pins
+SUPPLY_TOLERANCE = 0.001   # a trip-point sweep point whose supply is further off than this share is refused
 
 
 class MeasureError(ValueError):
@@ -139,8 +140,14 @@ def access_times(waveform, steps, words, vdd):
 
 
 def trip_points(waveform, vdd):
-    """First-inverter trip point of each sense amplifier: input level where its output equals it."""
+    """First-inverter trip point of each sense amplifier: input level where its output equals it.
+    Every point of the sweep must have the supply at its value (column supply_dc)."""
     sweep = waveform.time
+    unpowered = [level for level, supply in zip(sweep, waveform.signal("supply_dc"))
+                 if abs(supply - vdd) > SUPPLY_TOLERANCE * vdd]
+    if unpowered:
+        raise MeasureError(f"the supply is off its value at {len(unpowered)} points of the trip-point "
+                           f"sweep, the first at {unpowered[0]:.4g} V")
     trips = []
     for bit in range(BITS):
         output = waveform.signal(f"inv{bit}")

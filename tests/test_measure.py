@@ -8,13 +8,14 @@ from rimstone.stimulus import PERIOD, SAMPLE, SENSE_AT, Step, glitch_schedule, r
 
 VDD = 1.2
 STEP = 10e-12
+TRIP_COLUMNS = [f"inv{bit}" for bit in range(4)] + ["supply_dc"]
 
 
-def write_waveform(path, names, functions, stop, scale="time", step=STEP):
+def write_waveform(path, names, functions, stop, scale="time", step=STEP, start=0.0):
     lines = [" ".join([scale] + names)]
-    count = int(round(stop / step))
+    count = int(round((stop - start) / step))
     for index in range(count + 1):
-        t = index * step
+        t = start + index * step
         lines.append(" ".join([f"{t:.6e}"] + [f"{function(t):.6e}" for function in functions]))
     path.write_text("\n".join(lines) + "\n")
     return Waveform(path, scale=scale)
@@ -146,17 +147,35 @@ def test_trip_point_where_output_meets_input(tmp_path):
     # out = 2.0 - 2 * in for the first gate: meets the input at 2/3 V; the others shifted
     shifts = [0.0, 0.03, -0.03, 0.06]
     functions = [lambda v, s=s: min(VDD, max(0.0, 2.0 + s - 2 * v)) for s in shifts]
-    waveform = write_waveform(tmp_path / "trip.txt", [f"inv{bit}" for bit in range(4)], functions, VDD,
+    waveform = write_waveform(tmp_path / "trip.txt", TRIP_COLUMNS, functions + [lambda v: VDD], VDD,
                               scale="v-sweep", step=2e-3)
     trips = measure.trip_points(waveform, VDD)
     assert trips == pytest.approx([(2.0 + s) / 3 for s in shifts], abs=1e-3)
 
 
 def test_trip_point_missing_crossing_fails(tmp_path):
-    functions = [lambda v: VDD] * 4
-    waveform = write_waveform(tmp_path / "trip.txt", [f"inv{bit}" for bit in range(4)], functions, 1.0,
+    functions = [lambda v: VDD] * 5
+    waveform = write_waveform(tmp_path / "trip.txt", TRIP_COLUMNS, functions, 1.0,
                               scale="v-sweep", step=2e-3)
     with pytest.raises(MeasureError, match="0 trip points"):
+        measure.trip_points(waveform, VDD)
+
+
+def test_trip_point_sweep_with_an_unpowered_first_point_fails(tmp_path):
+    # the sweep's first point as a transient op left it once: supply at 0 V, every output low
+    functions = [lambda v: 0.0 if v < 0.271 else min(VDD, max(0.0, 2.0 - 2 * v))] * 4
+    functions.append(lambda v: 0.0 if v < 0.271 else VDD)
+    waveform = write_waveform(tmp_path / "trip.txt", TRIP_COLUMNS, functions, 1.0, start=0.27,
+                              scale="v-sweep", step=2e-3)
+    with pytest.raises(MeasureError, match="supply is off its value at 1 points"):
+        measure.trip_points(waveform, VDD)
+
+
+def test_trip_point_sweep_without_its_supply_column_fails(tmp_path):
+    functions = [lambda v: min(VDD, max(0.0, 2.0 - 2 * v))] * 4
+    waveform = write_waveform(tmp_path / "trip.txt", TRIP_COLUMNS[:4], functions, VDD,
+                              scale="v-sweep", step=2e-3)
+    with pytest.raises(MeasureError, match="no column supply_dc"):
         measure.trip_points(waveform, VDD)
 
 
