@@ -187,15 +187,24 @@ flow:
 test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-# every configuration at once, each with its log; the logs are printed in turn when all have ended
+# Every configuration, each with its log, and never more runs than cores: rom.toml on six
+# cores beside two lanes that take the other configurations in turn on one core each. With each
+# configuration on every core, up to 49 runs shared the eight cores for the first eight minutes,
+# and a run took a quarter more CPU time three to a core (doc/runs.rst, CPU budget). The logs are
+# printed in turn when all have ended.
+CHECK_MAIN = signoff/rom.toml
+CHECK_OTHERS = $(sort $(filter-out $(CHECK_MAIN),$(RUN_CONFIGS)))
+CHECK_LANE_A = $(foreach i,1 3 5 7 9 11,$(word $(i),$(CHECK_OTHERS)))
+CHECK_LANE_B = $(filter-out $(CHECK_LANE_A),$(CHECK_OTHERS))
+
 check: build test
 	@mkdir -p build/check
-	@pids=""; \
-	for config in $(RUN_CONFIGS); do \
-	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(RUN_CONFIGS); do \
+	@run() { signoff run "$$1" -j "$$2" > build/check/$$(basename "$$1" .toml).log 2>&1; }; \
+	run $(CHECK_MAIN) 6 & main=$$!; \
+	( s=0; for config in $(CHECK_LANE_A); do run $$config 1 || s=1; done; exit $$s ) & lane_a=$$!; \
+	( s=0; for config in $(CHECK_LANE_B); do run $$config 1 || s=1; done; exit $$s ) & lane_b=$$!; \
+	status=0; for pid in $$main $$lane_a $$lane_b; do wait $$pid || status=1; done; \
+	for config in $(CHECK_MAIN) $(CHECK_OTHERS); do \
 	  echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
 	done; \
 	exit $$status
