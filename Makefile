@@ -187,11 +187,13 @@ flow:
 test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, each with its log, and never more runs than cores: rom.toml on six
-# cores beside two lanes that take the other configurations in turn on one core each. With each
-# configuration on every core, up to 49 runs shared the eight cores for the first eight minutes,
-# and a run took a quarter more CPU time three to a core (doc/runs.rst, CPU budget). The logs are
-# printed in turn when all have ended.
+# Every configuration, each with its log, and never more runs than cores: rom.toml on all cores
+# but two (six of eight), beside two lanes that take the other configurations in turn on one
+# core each. With each configuration on every core, up to 49 runs shared the eight cores for the
+# first eight minutes, and a run took a quarter more CPU time three to a core (doc/runs.rst, CPU
+# budget). The logs are printed in turn when all have ended.
+CHECK_CORES ?= $(shell nproc)
+CHECK_MAIN_CORES = $(shell n=$$(($(CHECK_CORES) - 2)); [ $$n -ge 1 ] && echo $$n || echo 1)
 CHECK_MAIN = signoff/rom.toml
 CHECK_OTHERS = $(sort $(filter-out $(CHECK_MAIN),$(RUN_CONFIGS)))
 CHECK_LANE_A = $(foreach i,1 3 5 7 9 11,$(word $(i),$(CHECK_OTHERS)))
@@ -200,7 +202,7 @@ CHECK_LANE_B = $(filter-out $(CHECK_LANE_A),$(CHECK_OTHERS))
 check: build test
 	@mkdir -p build/check
 	@run() { signoff run "$$1" -j "$$2" > build/check/$$(basename "$$1" .toml).log 2>&1; }; \
-	run $(CHECK_MAIN) 6 & main=$$!; \
+	run $(CHECK_MAIN) $(CHECK_MAIN_CORES) & main=$$!; \
 	( s=0; for config in $(CHECK_LANE_A); do run $$config 1 || s=1; done; exit $$s ) & lane_a=$$!; \
 	( s=0; for config in $(CHECK_LANE_B); do run $$config 1 || s=1; done; exit $$s ) & lane_b=$$!; \
 	status=0; for pid in $$main $$lane_a $$lane_b; do wait $$pid || status=1; done; \
