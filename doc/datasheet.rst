@@ -10,8 +10,8 @@ tester, and a built-in self-test walks all 64 words and checks their signature.
 
 Every figure on this page names its run and its netlist: *extracted macro* is the assembled
 rimstone_rom, every block drawn and the routed self-test included, after one flat Magic
-extraction (capacitance only); *extracted blocks* is every drawn block extracted on its own
-inside the hand-written levels ``rimstone_rom`` and ``rom_array``, which join the blocks with
+extraction (capacitance only); *extracted blocks* is every drawn block extracted on its own,
+its parallel fingers joined into one device (``doc/layout.rst``), inside the hand-written levels ``rimstone_rom`` and ``rom_array``, which join the blocks with
 estimated wire loads; *schematic* is the hand-written netlists with the generated core; *model*
 is ``model/rom_model.py`` on block figures simulated at the same corner; *logic* is simulation
 of the self-test logic without supply or process; *layout* is read from the drawn GDS or its
@@ -178,25 +178,25 @@ The model row compares the model's access time with the transistors' for the sam
      - Transistors, extracted blocks (ns)
      - Error
    * - tt
-     - 2.220
+     - 2.219
      - 2.121
-     - 4.65%
+     - 4.63%
    * - ss
      - 3.399
-     - 3.348
-     - 1.53%
+     - 3.347
+     - 1.54%
    * - ff
-     - 1.717
-     - 1.622
+     - 1.716
+     - 1.621
      - 5.86%
    * - sf
      - 2.888
-     - 2.806
-     - 2.92%
+     - 2.805
+     - 2.94%
    * - fs
-     - 2.753
+     - 2.752
      - 2.618
-     - 5.13%
+     - 5.11%
 
 .. image:: access_corners.png
    :width: 80%
@@ -211,8 +211,8 @@ sign-off run). All four stay under 4 ns, the stretch goal, at every corner.
    :width: 80%
 
 Each dot is one mismatch sample of the sense bench in the sign-off run, extracted blocks. The
-smallest SN-high margin is 371.8 mV (sf, sample 3) and the smallest SN-low margin 518.6 mV
-(fs, sample 6), against 150 mV.
+smallest SN-high margin is 369.4 mV (sf, sample 5) and the smallest SN-low margin 517.6 mV
+(fs, sample 3), against 150 mV.
 
 Power and standby
 -----------------
@@ -397,7 +397,7 @@ figures (address buffer and decoder delay, PRE_N width, the string's on-resistan
 position, bitline, mux and sense-node capacitance, keeper, precharge and margin pull-up
 currents, the first inverter's trip point and delay). The model bench simulates each block at
 the corner in the same run as the transistor access time, and the two agree within 6% at
-every corner (1.53% at ss to 5.86% at ff, sign-off run).
+every corner (1.54% at ss to 5.86% at ff, sign-off run).
 ``make model-sweep`` tabulates the model against corner, string position and mismatch.
 
 .. image:: model_access_position.png

@@ -188,10 +188,18 @@ transistors where the schematics hold 360 wide ones, 496 of them in the decoder'
 changes that keep every run and every figure followed: the sense deck's trip-point sweep covers
 only a quarter to three quarters of the supply, on the same grid, and ``make check`` gave
 rom.toml every core and each other configuration one. The next clean-clone run took 218
-minutes, within the machine's spread of the first, so the core split was taken back and the
-miss stays open (``ci_cpu`` in ``signoff/pending``, ``doc/runs.rst``, CPU budget). Merging
-parallel fingers in the extraction, or fewer and wider fingers in the decoder, is what would
-close it.
+minutes, within the machine's spread of the first, so the core split was taken back.
+
+Fix: ``layout/merge_fingers.py`` joins the parallel fingers of each extracted block into one
+device of ``m`` fingers, keeping the drawn finger's width and each net's diffusion area, and
+every configuration simulates that netlist (signoff's ``extracted`` key, which it matches
+against the schematic). The macro's blocks went from 1,056 devices to 662, and a copy of the
+64-word read from 532 to 368 s of user time at tt, side by side, with the access within 0.12%
+(``doc/runs.rst``, The merged fingers). The first CI run after it still printed 211 and then
+226 minutes, on a slower hour of the machine and with up to 49 runs sharing the eight cores at
+the start, where three runs to a core cost a quarter more CPU time each. ``make check`` now
+keeps to as many runs as cores, and the next clean-clone run took 192 minutes in 28 minutes of
+wall time (``doc/runs.rst``, CPU budget).
 
 The self-test's flow under a parallel make
 ------------------------------------------

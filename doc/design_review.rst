@@ -175,7 +175,12 @@ whose cover is a part not yet built says so, and that part stands in ``signoff/p
        covers a quarter to three quarters of the supply, each after a run beside the earlier
        deck with the same figures (``doc/runs.rst``). Giving rom.toml every core and each other
        configuration one saved nothing measurable and was taken back. CI still took 209, 218
-       and 209 CPU-minutes (the last on the final code commit), so the budget stays open as ``ci_cpu`` in ``signoff/pending``.
+       and 209 CPU-minutes. Every configuration now simulates the drawn blocks with their
+       parallel fingers joined (``layout/merge_fingers.py``: 1,056 devices to 662, the access
+       within 0.12%, the 64-word read 32% faster side by side), and ``make check`` keeps to as
+       many runs as cores (rom.toml on all but two, two lanes of the other configurations).
+       The clean-clone run on that code took 192 CPU-minutes and 1691 s of wall time, every
+       configuration SIGNOFF PASS (``doc/runs.rst``, CPU budget).
      - ``.ci/run``'s printed wall and CPU time
    * - P4
      - The glitch bench's runt window came from a sweep outside the project, and the core GDS

@@ -14,14 +14,14 @@ ngspice's default solver, the later ones KLU.
 
 The sign-off figures come from ``make check`` in ``.ci/run`` on a clean clone with an empty HOME
 on 2026-12-25 (the run that the datasheet and the README name), which runs ``signoff run`` on
-the nine configurations side by side: ``rom.toml``, ``rimstone_rom.toml`` and the seven
-blocks' own. All nine ended SIGNOFF PASS, and ``signoff/pending`` holds the 32-cell string
-alone besides the CPU budget (``ci_cpu``). The last of those runs, on the final code commit of
-the issue, took 1775 s of wall time and 12,592 s (209 minutes) of CPU (CPU budget, below). Its figures are
-the same in every row as those of the two runs before it.
-
-In the first of the three, on KLU alone, rom.toml's spec check took 1700 s of wall time, the
-macro's 452 s and the block configurations' 217 to 307 s each.
+the nine configurations: ``rom.toml`` on six cores beside two lanes that take
+``rimstone_rom.toml`` and the seven blocks' own in turn on one core each. All nine ended SIGNOFF
+PASS, and ``signoff/pending`` holds the 32-cell string alone. That run (attempt 6 of the CPU
+budget, below) took 1691 s of wall time and 11,577 s (192 minutes) of CPU, and its figures are
+the same in every row as those of attempt 5, which ran every configuration on every core at once.
+Every drawn block is simulated with its parallel fingers joined (The merged fingers, below);
+the three clean-clone runs before that, on Magic's netlists, gave the figures of that section's
+table, each the same as the others.
 
 The lock check reads ``../shared/lock``, which a clone outside the workspace does not have, so it
 was N/A there; ``signoff run`` in the work tree passed it (9 of 9 locked files).
@@ -54,11 +54,11 @@ the run's values) holds every bound row at every corner. The figures that it doe
      - sf
      - fs
    * - Access time, ns (limit 6, stretch 4), extracted blocks, worst-case deck
-     - 2.194
-     - 3.464
-     - 1.677
-     - 2.906
-     - 2.709
+     - 2.193
+     - 3.463
+     - 1.675
+     - 2.903
+     - 2.706
    * - Access time, ns, extracted macro, bit 1 lone bypass (rimstone_rom.toml)
      - 2.241
      - 3.538
@@ -67,21 +67,21 @@ the run's values) holds every bound row at every corner. The figures that it doe
      - 2.775
    * - Margin-mode rise of the worst SN-low level, mV (at least 100)
      - 152.7
-     - 123.4
+     - 123.3
      - 201.9
      - 145.3
      - 123.1
    * - Model access time, ns (model bench, worst step 14 to 15)
-     - 2.220
+     - 2.219
      - 3.399
-     - 1.717
+     - 1.716
      - 2.888
-     - 2.753
+     - 2.752
    * - Transistor access time of that step, ns (same run)
      - 2.121
-     - 3.348
-     - 1.622
-     - 2.806
+     - 3.347
+     - 1.621
+     - 2.805
      - 2.618
    * - Droop of VDD_BIST, mV (our own row, at most 30)
      - 21.15
@@ -91,13 +91,13 @@ the run's values) holds every bound row at every corner. The figures that it doe
      - 17.47
    * - Access time of the configurations of rom_core, rom_sense, rom_rowdec, rom_atd, rom_addrbuf and rom_addrbuf_row, ns (their cut decks)
      - 2.195
-     - 3.467
-     - 1.677
-     - 2.906
-     - 2.709
+     - 3.463
+     - 1.676
+     - 2.903
+     - 2.707
    * - Margin shift of rom_margin's configuration, mV (one step)
      - 152.7
-     - 123.5
+     - 123.4
      - 201.9
      - 145.3
      - 123.1
@@ -105,9 +105,9 @@ the run's values) holds every bound row at every corner. The figures that it doe
 Supply power at tt over the 64-word read was 126.6 uW against 600 uW. Standby current at ff,
 1.32 V, 85 C, with CLK running and TEST low, was 1.083 uA on the extracted blocks and 1.087 uA
 on the extracted macro against 2 uA, with the routed self-test logic as transistors behind its
-header. Over 50 runs (5 corners, 10 mismatch samples each) the worst SN-high level sat 371.8 mV
-above its own first inverter's trip point (sf, sample 3), and the worst SN-low level 518.6 mV
-below it (fs, sample 6). The limit is 150 mV for both. Every read, margin read, glitch read,
+header. Over 50 runs (5 corners, 10 mismatch samples each) the worst SN-high level sat 369.4 mV
+above its own first inverter's trip point (sf, sample 5), and the worst SN-low level 517.6 mV
+below it (fs, sample 3). The limit is 150 mV for both. Every read, margin read, glitch read,
 self-test run and wake gave 0 errors at every corner. The largest distance from N+ to a
 substrate tie is 10.30 um, in rom_rowdec and so in the macro, against 20 um.
 
@@ -535,6 +535,83 @@ on the same 2 mV grid, where it swept from 0 V to the supply; the 200 trip point
 CI run (50 samples of four amplifiers) lie between 0.480 and 0.601 of the supply. ``signoff sim signoff/rom.toml sense --samples 2`` at every corner
 gave the same trip points and margins, to the last printed digit, as mismatch samples 1 and 2
 of the clean-clone CI run on the full sweep; the ten runs took 374.6 s of user time.
+
+The merged fingers
+~~~~~~~~~~~~~~~~~~
+
+Every configuration now simulates each drawn block from ``build/merged/BLOCK.spice``, Magic's
+extraction with its parallel fingers joined into one device of ``m`` fingers (``doc/layout.rst``).
+The clean-clone CI runs on Magic's netlists (attempt 3 of the CPU budget, below) and on the merged
+ones (attempt 5), figure by figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted blocks)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - rom.toml access (ns), Magic's
+     - 2.194
+     - 3.4641
+     - 1.6768
+     - 2.9056
+     - 2.7086
+   * - rom.toml access (ns), merged
+     - 2.193
+     - 3.4627
+     - 1.6748
+     - 2.9034
+     - 2.7062
+   * - block configurations' access (ns), Magic's
+     - 2.1947
+     - 3.4669
+     - 1.677
+     - 2.906
+     - 2.7094
+   * - block configurations' access (ns), merged
+     - 2.1949
+     - 3.4631
+     - 1.6761
+     - 2.9033
+     - 2.7069
+   * - margin shift, rom.toml (mV), Magic's
+     - 152.68
+     - 123.37
+     - 201.91
+     - 145.28
+     - 123.14
+   * - margin shift, rom.toml (mV), merged
+     - 152.68
+     - 123.33
+     - 201.91
+     - 145.28
+     - 123.13
+   * - margin shift, rom_margin (mV), Magic's
+     - 152.68
+     - 123.46
+     - 201.92
+     - 145.3
+     - 123.14
+   * - margin shift, rom_margin (mV), merged
+     - 152.68
+     - 123.36
+     - 201.92
+     - 145.31
+     - 123.14
+
+Active power at tt read 126.597 against 126.568 uW, standby at ff 1.08298 against 1.08301 uA,
+and the model's access agreement moved by at most 0.02 points; the reads, margin reads,
+self-test, glitch and wake rows, the flow and the layout rules were the same. The access moves
+by at most 0.12%, the difference of two time-step sequences over netlists with different
+device counts. The sense bench draws its mismatch device by device, and the merged netlist has
+fewer devices, so its 50 samples are another draw: the worst SN-high margins at tt, ss, ff, sf
+and fs were 474.7, 445.7, 503.1, 371.8 and 468.3 mV on Magic's netlist and 473.6, 447.3,
+502.1, 369.4 and 469.1 mV on the merged one, the worst SN-low margins 622.6, 540.7, 700.9,
+597.2 and 518.6 against 624.2, 538.6, 706.2, 599.1 and 517.6 mV. The macro's configuration
+still simulates Magic's flat netlist of the whole macro, and its figures were the same.
 
 The whole macro outside CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1081,8 +1158,61 @@ about 35 minutes, and rom.toml's benches to about 165. Its 64-word reads, margin
 self-test runs hold two thirds of that, and each run costs about twice what it did on the
 schematic periphery, because the extracted blocks carry every drawn finger as its own device
 (``doc/design_notes.rst``). No row, corner, sample count or locked bench was dropped to make up
-for it; ``ci_cpu`` in ``signoff/pending`` keeps the miss printed with its best figure. What
-could close it, not tried here: an extraction that merges parallel fingers, which signoff
-allows as a project's own extracted netlist if it matches the schematic and keeps at least half
-of Magic's capacitance, and a decoder drawn with fewer, wider fingers.
+for it.
+
+Three more attempts followed, on clean clones with an empty HOME on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Wall time
+     - CPU time
+     - Verdict
+   * - 4. every configuration simulates the drawn blocks with their parallel fingers joined
+       (``layout/merge_fingers.py``, ``doc/layout.rst``)
+     - 1824 s
+     - 12,710 s, 211 minutes
+     - SIGNOFF FAIL on rom_atd and rom_margin, whose faults still rebuilt Magic's netlist and
+       not the merged one, and on rom.toml, whose sense measure found two trip points at fs,
+       sample 6 (``doc/design_notes.rst``, The trip-point sweep's first point)
+   * - 5. the two faults build the merged netlist, and the sense deck holds its supplies for the
+       sweep
+     - 1976 s
+     - 13,579 s, 226 minutes
+     - all nine SIGNOFF PASS
+   * - 6. ``make check`` keeps to eight runs at a time: rom.toml on six cores beside two lanes
+       of the other configurations on one core each
+     - 1691 s
+     - 11,577 s, 192 minutes
+     - all nine SIGNOFF PASS, every figure the same as in attempt 5
+
+The merged netlist cuts the work of every macro-level run, yet the CPU time that ``.ci/run``
+printed rose, because this machine's speed moves by more than the cut. Copies of the 64-word
+read that rom.toml's runs wrote, on Magic's netlist (attempt 3) and on the merged one (attempt
+4), ran side by side, eight at once on the eight cores (``rusage all``, work tree): 532, 550, 528 and 510 s of user time at tt, ss, ff and sf on Magic's netlist against
+368, 345, 371 and 343 s on the merged one, 32% less, with 62,000 Newton iterations either way
+and the same supply power to 0.05%. The same two tt copies, run again side by side 70 minutes
+later, took 619 and 397 s. Work that the merge did not touch took 29% longer in attempt 5 than in
+attempt 3: the macro configuration's five access runs, 1434 against 1115 s of wall time.
+
+A copy of the access run that rom_core's configuration wrote took 28.2 s of user time on
+average eight at once on the eight cores, and 35.6 s twenty-four at once (work tree), a quarter
+more. With every configuration on every core, attempt 5 held more runs than cores for
+its first 489 s, up to 49 at once; attempt 6 holds eight.
+
+Attempt 5's runs, from the start and end of each and the number of runs beside it, come to
+about 206 CPU-minutes of simulation: the self-test 44 (five runs of 685 ns, 23,265 time points
+and 487 s of user time at tt in a copy), the 64-word reads 34, the sense bench's 50 runs 33, the
+margin reads 32, rom.toml's access 12, the block and macro configurations 34, and
+rom.toml's margin, glitch, wake and standby benches 18. KLU
+stays: copies at ss ran the read in 338 s against 484 s on the default solver, the access in
+101 against 141 s, and a sense sample in 34 against 135 s.
+
+Attempt 6 meets the budget, 192 minutes against under 200, in 28 minutes of wall time, and
+``ci_cpu`` has left ``signoff/pending``. The margin is 4%, and this machine has moved the CPU
+time of the same work by 29% (attempts 3 and 5, above) and 39% (two runs an hour apart, above) from
+one run to the next, so a run on a slow hour may cross it again. ``make check`` takes its core
+count from ``nproc`` (``CHECK_CORES``) and gives rom.toml all but two, so on a smaller machine
+it still runs no more simulations than cores.
 

@@ -27,10 +27,10 @@ every corner, standby, the self-test and the code-file flow.
 ## Results
 
 The figures below come from `make check` in `.ci/run` on a clean clone with an empty HOME on
-2026-12-25, which runs the nine configurations in `signoff/` side by side; every one ended
+2026-12-25, which runs the nine configurations in `signoff/`, never more simulations than cores; every one ended
 SIGNOFF PASS. "Extracted macro" is the assembled rimstone_rom, every block drawn and the routed
 self-test included, after one flat Magic extraction (capacitance only), judged by
-`signoff/rimstone_rom.toml`; "extracted blocks" is every drawn block extracted on its own inside
+`signoff/rimstone_rom.toml`; "extracted blocks" is every drawn block extracted on its own, with its parallel fingers joined into one device, inside
 the hand-written levels `rimstone_rom` and `rom_array`, which join the blocks with estimated
 wires, judged by `signoff/rom.toml`; "layout" is a figure read from the drawn GDS. Each gives
 the worst of tt, ss, ff, sf and fs unless a corner is named, and `doc/runs.rst` has each corner.
@@ -43,8 +43,8 @@ the worst of tt, ss, ff, sf and fs unless a corner is named, and `doc/runs.rst` 
 | Access time, worst-case deck of seven steps | at most 6 ns | 3.46 ns, met | extracted blocks | ss |
 | 64 words at 100 MHz, normal mode | 0 bit errors | 0, met | extracted blocks | every corner |
 | 64 words at 100 MHz, margin mode | 0 bit errors | 0, met | extracted blocks | every corner |
-| SN-high level above trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 371.8 mV, met | extracted blocks | sf |
-| SN-low level below trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 518.6 mV, met | extracted blocks | fs |
+| SN-high level above trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 369.4 mV, met | extracted blocks | sf |
+| SN-low level below trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 517.6 mV, met | extracted blocks | fs |
 | Margin-mode rise of the worst SN-low level | at least 100 mV | 123.1 mV, met | extracted blocks | fs |
 | Average supply power, 100 MHz random addresses | at most 0.6 mW at tt | 0.127 mW, met | extracted blocks | tt |
 | Standby current, self-test logic included | at most 2 uA at ff | 1.083 uA, met | extracted blocks | ff |
@@ -59,7 +59,7 @@ the worst of tt, ss, ff, sf and fs unless a corner is named, and `doc/runs.rst` 
 | Self-test logic, worst setup and hold slack, 10% late derate | at least 0 ns | 0.402 ns and 0.082 ns, met | routed logic | slow corner |
 | Largest distance from N+ to a substrate tie (LU.b), every drawn block and the macro | at most 20 um | 10.30 um, met | layout | rom_rowdec |
 | Spacing beside wide lines, every drawn block and the macro | 0 violations | 0, met | layout | |
-| Access time in the configurations of rom_core, rom_sense, rom_rowdec, rom_atd, rom_addrbuf and rom_addrbuf_row | at most 6 ns | 3.47 ns, met | extracted blocks | ss |
+| Access time in the configurations of rom_core, rom_sense, rom_rowdec, rom_atd, rom_addrbuf and rom_addrbuf_row | at most 6 ns | 3.46 ns, met | extracted blocks | ss |
 | Margin shift in the configuration of rom_margin | at least 100 mV | 123.1 mV, met | extracted blocks | fs |
 | DRC (kit KLayout deck) and LVS (netgen) of every drawn block and of the whole macro | clean, match | clean, match | layout | |
 | LEF of the macro: size, every pin on its own net's metal, all metal under a pin or an obstruction | pass | pass, 18 pins | layout | |
@@ -74,9 +74,9 @@ self-test with its supply header 6,045 um2, a third of the macro; the datasheet'
 has each block. The planted faults (a slow precharge stretch drawn and typed in the ATD, a
 margin pull-up typed and drawn at the keeper's width, a cell drawn against the code file and a
 wrong MISR tap) are each caught by the row they aim at. `signoff/pending` holds the 32-cell
-string, which misses the access time at ss, and CI's CPU time: three clean-clone runs took 209,
-218 and 209 CPU-minutes in 30, 31 and 30 minutes of wall time, over the budget of under 200 minutes
-(`doc/runs.rst`, CPU budget).
+string alone, which misses the access time at ss. The CI run above took 192 CPU-minutes in 28
+minutes of wall time, inside the budget of under 200 minutes by 4%, after three runs of 209 to
+226 minutes on the same machine (`doc/runs.rst`, CPU budget).
 
 ## Using the macro
 
@@ -169,7 +169,7 @@ Open items, every row not yet met and every part not yet built, are listed in
 | `flow/` | The OpenROAD flow set-up of the self-test logic, its report reader, and the writer of its SPICE netlist. |
 | `model/` | The Python model of access time and sense levels, its bench, sweep and sizing tables. |
 | `cells/` | One block a file. `rom_core.spice` is typed out by `cells/gen_rom_core.py` from the code file; every other cell is hand-written. |
-| `layout/` | The gdstk scripts of the drawn blocks with their shared drawing helpers, the macro's placement and wiring script `rimstone_rom.py`, Magic's LEF script, the plot of a layout, and the rule measurements. |
+| `layout/` | The gdstk scripts of the drawn blocks with their shared drawing helpers, the macro's placement and wiring script `rimstone_rom.py`, Magic's LEF script, the extraction's configuration `extract.toml` and `merge_fingers.py`, which joins each block's parallel fingers for simulation, the plot of a layout, and the rule measurements. |
 | `benches/` | ngspice decks and their shared fixture. |
 | `rimstone/` | Code-file reader, stimulus writer, signature writer and the waveform measures of the benches. |
 | `signoff/` | `rom.toml` (every row of the specification, on the drawn blocks inside the schematic levels), `rimstone_rom.toml` (the whole macro extracted), one configuration for each drawn block (`rom_core`, `rom_sense`, `rom_margin`, `rom_rowdec`, `rom_atd`, `rom_addrbuf`, `rom_addrbuf_row`), the locked limits files and `pending`. |
