@@ -198,8 +198,8 @@ against the schematic). The macro's blocks went from 1,056 devices to 662, and a
 (``doc/runs.rst``, The merged fingers). The first CI run after it still printed 211 and then
 226 minutes, on a slower hour of the machine and with up to 49 runs sharing the eight cores at
 the start, where three runs to a core cost a quarter more CPU time each. ``make check`` now
-keeps to as many runs as cores, and the next clean-clone run took 192 minutes in 28 minutes of
-wall time (``doc/runs.rst``, CPU budget).
+keeps to as many runs as cores, and the next two clean-clone runs took 192 and 173 minutes in
+28 and 25 minutes of wall time (``doc/runs.rst``, CPU budget).
 
 The self-test's flow under a parallel make
 ------------------------------------------

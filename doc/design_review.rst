@@ -179,8 +179,8 @@ whose cover is a part not yet built says so, and that part stands in ``signoff/p
        parallel fingers joined (``layout/merge_fingers.py``: 1,056 devices to 662, the access
        within 0.12%, the 64-word read 32% faster side by side), and ``make check`` keeps to as
        many runs as cores (rom.toml on all but two, two lanes of the other configurations).
-       The clean-clone run on that code took 192 CPU-minutes and 1691 s of wall time, every
-       configuration SIGNOFF PASS (``doc/runs.rst``, CPU budget).
+       The clean-clone runs on that code took 192 and 173 CPU-minutes in 1691 and 1502 s of
+       wall time, every configuration SIGNOFF PASS (``doc/runs.rst``, CPU budget).
      - ``.ci/run``'s printed wall and CPU time
    * - P4
      - The glitch bench's runt window came from a sweep outside the project, and the core GDS

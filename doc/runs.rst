@@ -18,7 +18,8 @@ the nine configurations: ``rom.toml`` on six cores beside two lanes that take
 ``rimstone_rom.toml`` and the seven blocks' own in turn on one core each. All nine ended SIGNOFF
 PASS, and ``signoff/pending`` holds the 32-cell string alone. That run (attempt 6 of the CPU
 budget, below) took 1691 s of wall time and 11,577 s (192 minutes) of CPU, and its figures are
-the same in every row as those of attempt 5, which ran every configuration on every core at once.
+the same in every row as those of attempt 5, which ran every configuration on every core at once,
+and of the run on the final code commit after it (1502 s, 173 minutes).
 Every drawn block is simulated with its parallel fingers joined (The merged fingers, below);
 the three clean-clone runs before that, on Magic's netlists, gave the figures of that section's
 table, each the same as the others.
@@ -1210,7 +1211,10 @@ stays: copies at ss ran the read in 338 s against 484 s on the default solver, t
 101 against 141 s, and a sense sample in 34 against 135 s.
 
 Attempt 6 meets the budget, 192 minutes against under 200, in 28 minutes of wall time, and
-``ci_cpu`` has left ``signoff/pending``. The margin is 4%, and this machine has moved the CPU
+``ci_cpu`` has left ``signoff/pending``. One more clean-clone run, on the final code commit
+(``make check`` taking its core count from ``nproc``, the same six and two on this machine),
+gave every figure of every configuration the same, all nine SIGNOFF PASS, in 1502 s of wall
+time and 10,396 s (173 minutes) of CPU. The margin of attempt 6 is 4%, and this machine has moved the CPU
 time of the same work by 29% (attempts 3 and 5, above) and 39% (two runs an hour apart, above) from
 one run to the next, so a run on a slow hour may cross it again. ``make check`` takes its core
 count from ``nproc`` (``CHECK_CORES``) and gives rom.toml all but two, so on a smaller machine
