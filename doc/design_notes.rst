@@ -195,7 +195,10 @@ device of ``m`` fingers, keeping the drawn finger's width and each net's diffusi
 every configuration simulates that netlist (signoff's ``extracted`` key, which it matches
 against the schematic). The macro's blocks went from 1,056 devices to 662, and a copy of the
 64-word read from 532 to 368 s of user time at tt, side by side, with the access within 0.12%
-(``doc/runs.rst``, The merged fingers). The first CI run after it still printed 211 and then
+(``doc/runs.rst``, The merged fingers). That first CI run failed rom_atd's and rom_margin's
+planted faults: their build steps still remade Magic's netlist, which the configurations no
+longer simulated, so the patched block never reached a bench; both now build the merged netlist,
+and both faults were caught in the runs after. It still printed 211 and then
 226 minutes, on a slower hour of the machine and with up to 49 runs sharing the eight cores at
 the start, where three runs to a core cost a quarter more CPU time each. ``make check`` now
 keeps to as many runs as cores, and the next two clean-clone runs took 192 and 173 minutes in
