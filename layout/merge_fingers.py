@@ -60,7 +60,7 @@ class Device:
 
 def merge(lines):
     """Return the netlist's lines with parallel fingers merged, and the device counts."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     before = 0
     for line in lines:
         if line.upper().startswith("X"):
@@ -69,7 +69,6 @@ def merge(lines):
             key = dev.key()
             if key not in groups:
                 groups[key] = []
-                order.append(key)
                 out.append(key)      # the merged device goes where its first finger stood
             groups[key].append(dev)
         elif line.startswith("+"):
@@ -103,7 +102,7 @@ def merge(lines):
         if n > 1:
             words.append(f"m={n}")
         text.append(" ".join(words))
-    return text, before, len(order)
+    return text, before, len(groups)
 
 
 def main(argv=None):
