@@ -1214,7 +1214,9 @@ Attempt 6 meets the budget, 192 minutes against under 200, in 28 minutes of wall
 ``ci_cpu`` has left ``signoff/pending``. One more clean-clone run, on the final code commit
 (``make check`` taking its core count from ``nproc``, the same six and two on this machine),
 gave every figure of every configuration the same, all nine SIGNOFF PASS, in 1502 s of wall
-time and 10,396 s (173 minutes) of CPU. The margin of attempt 6 is 4%, and this machine has moved the CPU
+time and 10,396 s (173 minutes) of CPU, and a last one after two clean-ups (rom.toml naming
+its blocks' layouts and merged netlists once in ``[library]``, the same netlists) the same again
+in 1398 s and 9,574 s (159 minutes). The margin of attempt 6 is 4%, and this machine has moved the CPU
 time of the same work by 29% (attempts 3 and 5, above) and 39% (two runs an hour apart, above) from
 one run to the next, so a run on a slow hour may cross it again. ``make check`` takes its core
 count from ``nproc`` (``CHECK_CORES``) and gives rom.toml all but two, so on a smaller machine

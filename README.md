@@ -75,8 +75,8 @@ has each block. The planted faults (a slow precharge stretch drawn and typed in 
 margin pull-up typed and drawn at the keeper's width, a cell drawn against the code file and a
 wrong MISR tap) are each caught by the row they aim at. `signoff/pending` holds the 32-cell
 string alone, which misses the access time at ss. The CI run above took 192 CPU-minutes in 28
-minutes of wall time, and one more on the final code commit, with the same figures, 173 minutes
-in 25, inside the budget of under 200 minutes, after three runs of 209 to 226 minutes on the same
+minutes of wall time, and two more with the same figures, the last on the final code commit,
+173 minutes in 25 and 159 in 23, inside the budget of under 200 minutes, after three runs of 209 to 226 minutes on the same
 machine (`doc/runs.rst`, CPU budget).
 
 ## Using the macro
