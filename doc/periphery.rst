@@ -228,19 +228,29 @@ The bench read every word right at all five corners (schematic,
      - 0
      - 0
 
-The 0.2 ns case sits in the one window where the latch takes a runt set at ss. ``make
+The 0.2 ns case was placed in the one window where the latch took a runt set at ss. ``make
 glitch-sweep`` sweeps the A0 pulse width at ss from the settled address 14, out to 15 and back,
-with PRE_N and SN0 saved (``benches/extra.toml``, extracted core in the schematic periphery and
-sense path). In a runt set the OR output reaches only 0.3 to 0.8 V, and PRE_N dips and returns
-without latching, while the word line of the other address opens for a moment and pulls the
-sense node of its conducting string down. The keeper restores it.
+with PRE_N and SN0 saved (``benches/extra.toml``). In a runt set the OR output reaches only 0.3
+to 0.8 V, and PRE_N dips and returns without latching, while the word line of the other address
+opens for a moment and pulls the sense node of its conducting string down. The keeper restores
+it.
 
-The recorded run (work tree, 2026-12-24) found the runt window at exactly 0.20 ns, with PRE_N
-down to 0.72 V and SN0 down to 0.867 V, 304 mV above the 563 mV trip point at ss, so every read
-held. At 0.19 ns PRE_N barely moved (1.044 V) but SN0 still dipped to 0.909 V. Pulses of 0.18 ns
-and less left both untouched, and from 0.21 ns PRE_N fell fully. The earlier sweeps on the
-schematic core, in scratch copies of the glitch bench run outside the project, found 0.18 to
-0.20 ns at ss and gave the sf, fs and ff rows of the table.
+The first recorded run (work tree, 2026-12-24, extracted core in the schematic periphery and
+sense path) found the runt window at exactly 0.20 ns, with PRE_N down to 0.72 V and SN0 down to
+0.867 V, 304 mV above the 563 mV trip point at ss, so every read held. At 0.19 ns PRE_N barely
+moved (1.044 V) but SN0 still dipped to 0.909 V. Pulses of 0.18 ns and less left both untouched,
+and from 0.21 ns PRE_N fell fully. The earlier sweeps on the schematic core, in scratch copies of
+the glitch bench run outside the project, found 0.18 to 0.20 ns at ss and gave the sf, fs and ff
+rows of the table.
+
+With every block drawn and extracted (``benches/extra.toml`` with the layout keys of all seven
+blocks, run of 2026-12-25 in the work tree), the window moved out. The ATD stays silent up to
+0.22 ns, PRE_N takes a runt set at 0.24 ns (down to 0.83 V) and 0.26 ns (0.51 V), and falls fully
+from 0.30 ns (0.28 ns was not swept). The word line of address 15 still opens for a moment from
+0.18 ns, so SN0 dips without any precharge: 0.858 V at 0.20 ns and 0.811 V at 0.26 ns, the lowest
+of the sweep, 248 mV above the trip point. The glitch bench's 0.2 ns pulse therefore no longer
+gives a runt set at ss on the drawn macro, though it still gives the sense-node dip of the
+half-opened word line. Moving that case onto the new window is left open.
 
 .. list-table::
    :header-rows: 1
@@ -251,7 +261,13 @@ schematic core, in scratch copies of the glitch bench run outside the project, f
      - Runt set
      - Full PRE_N
      - Lowest SN0 in a runt
-   * - ss (``make glitch-sweep``, extracted core)
+   * - ss (``make glitch-sweep``, every block extracted, 2026-12-25)
+     - 0.10 to 0.40
+     - 0.22 ns and less
+     - 0.24 and 0.26 ns
+     - 0.30 ns and more
+     - 0.811 V
+   * - ss (``make glitch-sweep``, extracted core only, 2026-12-24)
      - 0.10 to 0.40
      - 0.19 ns and less
      - 0.20 ns
