@@ -2,9 +2,11 @@
 PYTHON ?= python3
 CODE ?= rom/code.hex
 
-STIMULUS = build/stimulus/read.inc build/stimulus/worst.inc build/stimulus/sense.inc build/stimulus/lone_bypass_twice.inc build/stimulus/block.inc \
+STIMULUS = build/stimulus/read.inc build/stimulus/access.inc build/stimulus/sense.inc build/stimulus/margin_twice.inc build/stimulus/block.inc \
 	build/stimulus/block_twice.inc build/stimulus/select.inc build/stimulus/standby.inc \
 	build/stimulus/glitch.inc
+TABLE = model/block_table.json
+CASE_LISTS = build/cases/access.txt build/cases/sense.txt build/cases/margin.txt build/cases/block.txt build/cases/select.txt
 CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
 RUN_CONFIGS = $(filter-out $(LIMITS),$(CONFIGS))
@@ -15,7 +17,7 @@ all: build
 
 DRAWN = rom_core rom_sense rom_margin rom_rowdec rom_atd rom_addrbuf rom_addrbuf_row
 
-build: build/requirements.stamp build/cells/rom_core.spice $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice) $(DRAWN:%=build/merged/%.spice) \
+build: build/requirements.stamp build/cells/rom_core.spice $(CASE_LISTS) $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice) $(DRAWN:%=build/merged/%.spice) \
 	build/rtl/rom_bist_signature_pkg.sv $(STIMULUS) build/bist/rom_bist.vvp build/cells/rom_bist.spice \
 	build/gds/rimstone_rom.gds build/lef/rimstone_rom.lef build/cells/rimstone_rom_lvs.spice
 
@@ -106,30 +108,37 @@ build/cells/rimstone_rom_lvs.spice: $(MACRO_CELLS)
 	{ echo "* rimstone_rom for LVS, written by make from the cells without their wire-load capacitors"; \
 	  cat $^ | grep -v '^C[A-Za-z0-9_]* \|^\.include'; } > $@
 
-# copy the array and the signature of a new code file over the committed ones
-core: build/cells/rom_core.spice build/rtl/rom_bist_signature_pkg.sv
+# copy the array and the signature of a new code file over the committed ones, and the code file
+# over rom/code.hex, from which every bench reads the words; the worst steps must be chosen first,
+# which refuses a code file whose data never move
+core: build/cells/rom_core.spice build/rtl/rom_bist_signature_pkg.sv $(CASE_LISTS)
 	cp build/cells/rom_core.spice cells/rom_core.spice
 	cp build/rtl/rom_bist_signature_pkg.sv rtl/rom_bist_signature_pkg.sv
+	@if [ "$(abspath $(CODE))" != "$(abspath rom/code.hex)" ]; then cp $(CODE) rom/code.hex; fi
 
 build/stimulus/read.inc: tests/cases/read_order.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus $< $@
 
-build/stimulus/worst.inc: tests/cases/worst_steps.txt rimstone/stimulus.py
+# the worst steps of the code file, chosen with the model from the committed block table
+$(CASE_LISTS) &: $(CODE) $(TABLE) model/steps.py model/rom_model.py rimstone/codefile.py
+	$(PYTHON) -m model.steps --code $(CODE) --table $(TABLE) --out build/cases
+
+build/stimulus/access.inc: build/cases/access.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus $< $@
 
-build/stimulus/sense.inc: tests/cases/sense_steps.txt rimstone/stimulus.py
+build/stimulus/sense.inc: build/cases/sense.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus $< $@
 
-build/stimulus/lone_bypass_twice.inc: tests/cases/lone_bypass_steps.txt rimstone/stimulus.py
+build/stimulus/margin_twice.inc: build/cases/margin.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus --margin-pass $< $@
 
-build/stimulus/block.inc: tests/cases/block_steps.txt rimstone/stimulus.py
+build/stimulus/block.inc: build/cases/block.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus $< $@
 
-build/stimulus/select.inc: tests/cases/select_steps.txt rimstone/stimulus.py
+build/stimulus/select.inc: build/cases/select.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus $< $@
 
-build/stimulus/block_twice.inc: tests/cases/block_steps.txt rimstone/stimulus.py
+build/stimulus/block_twice.inc: build/cases/block.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus --margin-pass $< $@
 
 build/stimulus/standby.inc: tests/cases/standby_steps.txt rimstone/stimulus.py
@@ -216,12 +225,13 @@ clean:
 
 .PHONY: model-sweep
 
-# model tables and datasheet plots from a model bench run at each corner
+# model tables, datasheet plots and the selector's block table from a model bench run at each
+# corner; RUN names the run in the table
+RUN ?= make model-sweep of $(shell date -u +%F)
+
 model-sweep: build
-	@for corner in tt ss ff sf fs; do \
-	  signoff sim signoff/rom.toml model --corner $$corner --out build/model/$$corner -j 1 || exit 1; \
-	done
-	$(PYTHON) -m model.sweep build/model --out build/model/sweep.csv --plots doc
+	signoff sim signoff/rom.toml model --corner tt,ss,ff,sf,fs --out build/model -j $(JOBS)
+	$(PYTHON) -m model.sweep build/model --out build/model/sweep.csv --plots doc --table $(TABLE) --run "$(RUN)"
 
 .PHONY: plots
 

@@ -8,7 +8,7 @@ rimstone-rom access time over the worst-case steps
 .include $ROOT/cells/rom_atd.spice
 .include $ROOT/cells/rom_margin.spice
 .include $ROOT/cells/rom_sense.spice
-.include $ROOT/build/stimulus/worst.inc
+.include $ROOT/build/stimulus/access.inc
 .include $ROOT/benches/fixture.inc
 .csparam supply={vdd}
 Vmargin margin_source 0 0

@@ -2,7 +2,7 @@ rimstone-rom margin-mode rise of the SN-low levels
 .include $ROOT/cells/rimstone_rom.spice
 .include $ROOT/cells/rom_array.spice
 .include $ROOT/cells/rom_bist_cosim.spice
-.include $ROOT/build/stimulus/lone_bypass_twice.inc
+.include $ROOT/build/stimulus/margin_twice.inc
 .include $ROOT/benches/fixture.inc
 .csparam supply={vdd}
 Vclk clk_source 0 0

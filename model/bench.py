@@ -11,12 +11,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import rom_model  # noqa: E402
+from model import rom_model, steps as selection  # noqa: E402
 from rimstone.codefile import CodeFileError, read_code  # noqa: E402
 from rimstone.measure import MeasureError, Waveform, access_times  # noqa: E402
 from rimstone.stimulus import ADDRESS_BITS, SequenceError, include_text, read_steps, schedule  # noqa: E402
 
-CASE_FILE = "tests/cases/worst_steps.txt"
+PERIPHERY_FILE = "tests/cases/periphery_steps.txt"
+CASES = "build/cases"
 CODE_FILE = "rom/code.hex"
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MISMATCH_SEED = 1
@@ -391,6 +392,68 @@ def periphery_steps(waveform, steps, vdd):
     return found
 
 
+def played_sequence(steps, periphery):
+    """The bench's reads for the model: the operating point at the first address, the warm-up read
+    of its complement, then every step with its measured periphery figures."""
+    figures = iter(periphery)
+    first = steps[0].address
+    sequence = [(first, None), (first ^ (2 ** ADDRESS_BITS - 1), None)]
+    sequence += [(step.address, next(figures) if step.measured else None) for step in steps]
+    return sequence
+
+
+def step_times(results, times):
+    """The transistors' access time of each measured step in order, None where no data moved.
+    access_times leaves those steps out and keeps the order of the rest."""
+    found, pending = [], list(times)
+    for result in results:
+        if pending and pending[0][0] == result.address:
+            found.append(pending.pop(0)[1])
+        else:
+            found.append(None)
+    if pending:
+        raise MeasureError(f"the transistors' times do not follow the steps, from the step to {pending[0][0]}")
+    return found
+
+
+def last_edges(waveform, steps, vdd):
+    """Data output that crosses half supply last in each measured step, None where none does."""
+    _, timed = schedule(steps)
+    found = []
+    for start, step in timed:
+        if not step.measured:
+            continue
+        edges = [(t, bit) for bit in range(4) for t in waveform.crossings(f"v(d{bit})", vdd / 2, start,
+                                                                           start + rom_model.PERIOD)]
+        found.append(max(edges)[1] if edges else None)
+    return found
+
+
+def model_error(results, transistor, last_bits):
+    """Largest error of the model's access against the transistors' over the steps where both give
+    the same data output last, rising. A fall is a step of the precharge alone, and the model
+    takes the glitch of an output that stays high as a data time where a short string holds D."""
+    errors = []
+    for result, time, last in zip(results, transistor, last_bits):
+        if result.access_s is None or time is None:
+            continue
+        slowest = max((bit for bit in result.bits if bit.data_s is not None), key=lambda bit: bit.data_s)
+        if slowest.stored and slowest.bit == last:
+            errors.append(abs(result.access_s - time) / time)
+    if not errors:
+        raise MeasureError("no step where the model and the transistors give the same output last, rising")
+    return max(errors)
+
+
+def selection_missing(figures, error, corner):
+    """Reruns the selector with this corner's fresh figures in place of the committed table's, and
+    lists the steps it chooses that the benches' lists do not play."""
+    table = selection.read_table(ROOT / selection.TABLE)
+    table[corner] = selection.corner_entry({"figures": figures, "error_pct": error * 100}, f"fresh figures at {corner}")
+    chooser = selection.Selector(read_code(ROOT / CODE_FILE), table)
+    return selection.missing_from(selection.select_all(chooser), ROOT / CASES)
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -403,9 +466,9 @@ def main():
 
     try:
         words = read_code(ROOT / CODE_FILE)
-        steps = read_steps(ROOT / CASE_FILE)
+        steps = read_steps(ROOT / PERIPHERY_FILE) + read_steps(ROOT / CASES / "access.txt")
         (folder / "mismatch_header.spice").write_text(mismatch_header(Path(header).read_text()))
-        (folder / "worst.inc").write_text(include_text(CASE_FILE, steps))
+        (folder / "steps.inc").write_text(include_text(f"{PERIPHERY_FILE} and {CASES}/access.txt", steps))
 
         log = run_ngspice(folder, "blocks", blocks_deck(header, netlist))
         figures = {"corner": corner, "vdd": vdd}
@@ -413,25 +476,32 @@ def main():
         figures.update(string_figures(folder, vdd, figures["trip_v"], log))
         run_ngspice(folder, "mismatch", mismatch_deck(folder / "mismatch_header.spice", netlist))
         figures.update(mismatch_figures(folder, vdd, figures["trip_v"]))
-        run_ngspice(folder, "macro", macro_deck(header, netlist, folder / "worst.inc"))
+        run_ngspice(folder, "macro", macro_deck(header, netlist, folder / "steps.inc"))
         waveform = Waveform(folder / "macro.txt")
         figures["steps"] = periphery_steps(waveform, steps, vdd)
-        (folder / "block_figures.json").write_text(json.dumps(figures, indent=1) + "\n")
 
         blocks = rom_model.BlockFigures.from_dict(figures)
         model = rom_model.RomModel(blocks, words)
-        worst = model.worst_step()
-        transistor = dict(access_times(waveform, steps, words, vdd))
-        if worst.address not in transistor:
+        results = model.play(played_sequence(steps, blocks.steps))
+        worst = rom_model.worst_of(results)
+        transistor = step_times(results, access_times(waveform, steps, words, vdd))
+        worst_time = transistor[results.index(worst)]
+        if worst_time is None:
             raise MeasureError(f"the model's worst step, to {worst.address}, moved no data output on transistors")
-    except (BenchError, MeasureError, CodeFileError, SequenceError, rom_model.ModelError, OSError) as error:
+        error = model_error(results, transistor, last_edges(waveform, steps, vdd))
+        (folder / "block_figures.json").write_text(json.dumps(dict(figures, model_error_pct=error * 100), indent=1) + "\n")
+        missing = selection_missing(figures, error, corner)
+    except (BenchError, MeasureError, CodeFileError, SequenceError, rom_model.ModelError, selection.SelectionError,
+            OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    model_ns, transistor_ns = worst.access_s * 1e9, transistor[worst.address] * 1e9
-    for step in model.steps():
-        print(f"step {step.previous:2d} to {step.address:2d}: model {step.access_s * 1e9:.3f} ns, "
-              f"transistors {transistor.get(step.address, float('nan')) * 1e9:.3f} ns")
+    model_ns, transistor_ns = worst.access_s * 1e9, worst_time * 1e9
+    for result, time in zip(results, transistor):
+        shown = [("no data move" if value is None else f"{value * 1e9:.3f} ns") for value in (result.access_s, time)]
+        print(f"step {result.previous:2d} to {result.address:2d}: model {shown[0]}, transistors {shown[1]}")
+    for step in missing:
+        print(f"chosen with this run's figures but not played: {step}")
     print(f"trip_mv = {figures['trip_v'] * 1e3:.1f}")
     print(f"keeper_ua = {figures['keeper_a'] * 1e6:.3f}")
     print(f"pullup_ua = {figures['pullup_a'] * 1e6:.3f}")
@@ -442,6 +512,8 @@ def main():
     print(f"access_model_ns = {model_ns:.4f}")
     print(f"access_transistor_ns = {transistor_ns:.4f}")
     print(f"access_error_pct = {abs(model_ns - transistor_ns) / transistor_ns * 100:.2f}")
+    print(f"model_error_pct = {error * 100:.2f}")
+    print(f"selection_missing = {len(missing)}")
     return 0
 
 

@@ -103,10 +103,13 @@ def cell_resistances(blocks, transistors):
 def elmore_time_constant(c_top, c_node, mux_ohm, cells_ohm, charged_nodes):
     """tau = C_top (R_mux + sum R) + C_node x the resistance below each charged inner node. Inner node
     j sits between transistors j-1 and j; nodes 1 .. charged_nodes hold charge."""
-    below = [sum(cells_ohm[j:]) for j in range(1, len(cells_ohm))]
-    if charged_nodes > len(below):
+    if charged_nodes > max(len(cells_ohm) - 1, 0):
         raise ModelError(f"{charged_nodes} charged nodes in a string of {len(cells_ohm)} transistors")
-    return c_top * (mux_ohm + sum(cells_ohm)) + c_node * sum(below[:charged_nodes])
+    below, total = [], sum(cells_ohm)
+    for resistance in cells_ohm[:charged_nodes]:
+        total -= resistance
+        below.append(total)
+    return c_top * (mux_ohm + sum(cells_ohm)) + c_node * sum(below)
 
 
 def fall_time(tau, v_start, v_trip, v_keep):
@@ -160,6 +163,8 @@ class RomModel:
         self.cells = cells
         self.sigma = sigma
         self.strings = string_contents(words, cells)
+        self.rows = [[row for row, stored in enumerate(bits) if not stored] for bits in self.strings]
+        self.resistances = {}
 
     # figures under mismatch
     def trip(self, toward_low=True):
@@ -175,7 +180,9 @@ class RomModel:
     def string_cells(self, bits):
         """Rows of the string's transistors (stored 0s) and their on-resistances."""
         rows = [row for row, stored in enumerate(bits) if not stored]
-        return rows, [r * self.string_scale() for r in cell_resistances(self.blocks, len(rows))]
+        if len(rows) not in self.resistances:
+            self.resistances[len(rows)] = [r * self.string_scale() for r in cell_resistances(self.blocks, len(rows))]
+        return rows, self.resistances[len(rows)]
 
     def discharge(self, rows, cells_ohm, charged, release_s, v_start=None):
         """Trip crossing time of SN and its level at the sense instant, for a string that starts
@@ -194,44 +201,73 @@ class RomModel:
             level = level_after(tau, trip, 0.0, SENSE_AT - crossing)
         return crossing, level
 
-    def bit_result(self, step, bit):
+    def transistor_rows(self, string):
+        return self.rows[string]
+
+    def worst_state(self):
+        """Every inner node of every string charged, the state assumed before the first read."""
+        return [max(len(self.transistor_rows(string)) - 1, 0) for string in range(len(self.strings))]
+
+    def after_read(self, state, address):
+        """Charged inner nodes of each string after a read. The word lines run across every string,
+        so a string with a bypass at the read's row conducts and discharges whatever its column,
+        and one with a transistor there keeps charge only above it. The precharge recharges the
+        nodes above that transistor in the selected column alone."""
+        row, column = address % self.cells, address // self.cells
+        columns = len(self.strings) // BITS
+        new = []
+        for string, charged in enumerate(state):
+            rows = self.transistor_rows(string)
+            if row not in rows:
+                new.append(0)
+            elif string % columns == column:
+                new.append(rows.index(row))
+            else:
+                new.append(min(charged, rows.index(row)))
+        return new
+
+    def bit_result(self, step, bit, charged=None):
+        """One bit of a step, with charged inner nodes of its string at the start: nodes 1 ..
+        charged, counted from the bitline end. Without a state, the state that the previous read
+        alone leaves when the step stays in its column."""
         b = self.blocks
         new = (self.words[step.address] >> bit) & 1
         old = (self.words[step.previous] >> bit) & 1
         string = string_of(bit, step.address, self.cells)
-        bits = self.strings[string]
         row, old_row = step.address % self.cells, step.previous % self.cells
         same_string = string == string_of(bit, step.previous, self.cells)
-        rows, cells_ohm = self.string_cells(bits)
+        rows, cells_ohm = self.string_cells(self.strings[string])
+        blocked_at = rows.index(old_row) if old_row in rows else None
+        if charged is None:
+            charged = blocked_at if blocked_at is not None else 0
 
         if new:
             # conducting string: released by the end of precharge, the old row's cell and the column
             release = step.precharge_end_s
-            blocked_at = rows.index(old_row) if old_row in rows else None
             if blocked_at is not None and step.deselect_s is not None:
                 release = max(release, step.deselect_s)
             if step.column_s is not None:
                 release = max(release, step.column_s)
-            charged = len(rows) - 1
-            v_start = b.vdd
-            if same_string and blocked_at is not None:
-                charged = blocked_at
-            elif same_string and old:
-                # conducting before and after: the precharge only lifts SN to I_pre R
-                v_start = min(b.vdd, b.precharge_a * (b.mux_ohm + sum(cells_ohm)))
-            crossing, level = self.discharge(rows, cells_ohm, charged, release, v_start)
-            crosses = v_start > self.trip()
-            return BitResult(bit, crossing + b.inverters_rise_s if crosses else None, level, new)
+            opened = max(step.deselect_s if blocked_at is not None and step.deselect_s is not None else 0.0,
+                         step.column_s or 0.0)
+            if opened < step.precharge_end_s:
+                # the string conducts while PRE_N is low, so the precharge drives its current
+                # through the string and lifts every inner node, whatever the read before left
+                charged = len(rows) - 1 if rows else 0
+            # D high before and after: SN still rises while PRE_N is low, and D may glitch. That
+            # glitch is taken as a data time, although on transistors a short string holds D.
+            crossing, level = self.discharge(rows, cells_ohm, charged, release)
+            return BitResult(bit, crossing + b.inverters_rise_s, level, new)
 
-        # blocked string: SN precharged, charge sharing if the old row's cell turns on late
+        # blocked string: SN precharged, and charge sharing when the old row's cell sat above the
+        # new cut and turns on after the precharge, joining the grounded nodes between them
         cut = rows.index(row)
-        above = cut
-        capacitance = b.sense_node_f + b.string_node_f * above
+        capacitance = b.sense_node_f + b.string_node_f * cut
         droop = 0.0
-        if same_string and old_row in rows and rows.index(old_row) < cut and step.deselect_s is not None \
+        if blocked_at is not None and blocked_at < cut and step.deselect_s is not None \
                 and step.deselect_s > step.precharge_end_s:
-            joined = cut - rows.index(old_row)
-            droop = b.vdd * b.string_node_f * joined / (capacitance)
+            joined = cut - blocked_at
+            droop = b.vdd * b.string_node_f * joined / capacitance
             droop = keeper_recovery(droop, self.keeper(), capacitance, SENSE_AT - step.deselect_s)
         level = b.vdd - droop
         data = None
@@ -239,13 +275,34 @@ class RomModel:
             data = step.atd_s + rise_time(capacitance, self.trip(toward_low=False), b.precharge_a) + b.inverters_fall_s
         return BitResult(bit, data, level, new)
 
-    def step_result(self, step):
-        bits = tuple(self.bit_result(step, bit) for bit in range(BITS))
+    def step_result(self, step, state=None):
+        strings = [string_of(bit, step.address, self.cells) for bit in range(BITS)]
+        bits = tuple(self.bit_result(step, bit, None if state is None else state[strings[bit]])
+                     for bit in range(BITS))
         times = [result.data_s for result in bits if result.data_s is not None]
         return StepResult(step.previous, step.address, max(times) if times else None, bits)
 
+    def play(self, sequence):
+        """Results of the measured reads of a played sequence of (address, periphery step or None),
+        with the strings' charge carried from read to read. The first address stands for the
+        operating point."""
+        state = self.worst_state()
+        results = []
+        for address, step in sequence:
+            if step is not None:
+                results.append(self.step_result(step, state))
+            state = self.after_read(state, address)
+        return results
+
     def steps(self):
-        return [self.step_result(step) for step in self.blocks.steps]
+        """The measured periphery steps, each played right after its previous address."""
+        sequence, last = [], None
+        for step in self.blocks.steps:
+            if step.previous != last:
+                sequence.append((step.previous, None))
+            sequence.append((step.address, step))
+            last = step.address
+        return self.play(sequence)
 
     def worst_step(self):
         return worst_of(self.steps())
