@@ -18,7 +18,8 @@ def words_for(cells):
 
 
 def read_code(path, words_expected=WORDS):
-    """Return the words of a code file (64 for the 16-cell core), word 0 first."""
+    """Return the words of a code file (64 for the 16-cell core), word 0 first. A line that
+    starts with # is a comment."""
     path = Path(path)
     try:
         text = path.read_text(encoding="ascii")
@@ -34,6 +35,8 @@ def read_code(path, words_expected=WORDS):
     words = []
     for number, line in enumerate(lines, start=1):
         digit = line.strip()
+        if digit.startswith("#"):
+            continue
         if len(digit) != 1 or digit.lower() not in "0123456789abcdef":
             raise CodeFileError(f"{path}:{number}: expected one hex digit, found {line!r}")
         if len(words) == words_expected:

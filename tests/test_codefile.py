@@ -32,6 +32,13 @@ def test_bad_files_name_file_and_line(tmp_path, text, where):
     assert str(path) + where in str(error.value)
 
 
+def test_comment_lines_are_skipped_and_counted(tmp_path):
+    words = read_code(write(tmp_path, "# generated\n" + "a\n" * 30 + "  # middle\n" + "5\n" * 34))
+    assert words[0] == 10 and words[30] == 5 and len(words) == 64
+    with pytest.raises(CodeFileError, match=":3: expected one hex digit"):
+        read_code(write(tmp_path, "# generated\n1\nx # no\n" + "1\n" * 62))
+
+
 def test_missing_file(tmp_path):
     with pytest.raises(CodeFileError, match="no such code file"):
         read_code(tmp_path / "absent.hex")
