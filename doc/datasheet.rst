@@ -369,6 +369,16 @@ macro is built from it:
 ``make core`` copies the new core netlist and signature over the committed ones, and the
 sign-off run's rebuilt check holds the committed files to what the code file gives.
 
+A product ROM is built with ``make core CODE=tables.hex`` and signed off with ``make check``.
+``make core`` copies the code file to ``rom/code.hex`` (lines starting with ``#`` are comments)
+and refuses one whose words are all equal. The benches play the worst steps of the code file,
+chosen by ``model/steps.py`` with the model at every corner and written into ``build/cases/``.
+For the qualification code the access list holds the lone bypass of every data bit after the
+row next to it (49 to 48, 19 to 23, 32 to 40 and 7 to 15) and two more steps of the D1 string,
+and the margin list the two conducting reads of fifteen transistors in series. ``doc/product_codes.rst``
+explains the choice and records the selected lists beside the hand-picked ones and beside a
+48-step random walk on three product-like codes.
+
 Known limits
 ------------
 

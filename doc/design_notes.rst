@@ -234,3 +234,43 @@ run with the flat supply read the supply and every first inverter's output at 1.
 point, and ``signoff sim signoff/rom.toml sense --corner fs --samples 10`` (work tree, 2026-12-25) gave the
 same trip points and margins as the CI run at the nine other samples, and 543.4, 528.0, 539.8 and
 562.2 mV of trip point at sample 6.
+
+The model's charge and glitch assumptions against the selector
+--------------------------------------------------------------
+
+The selector (``model/steps.py``) asks the model about every transition of the code file, far
+more than the nine measured steps that the model had been checked on, and the first model sweep
+for its table failed at every corner: the model's error, taken over every step whose slowest
+output rises, came out near 200%. The fourteen periphery steps showed three faults.
+
+- A data output that stays high (a conducting read after a conducting read) was timed as a glitch
+  from VDD whenever the read changed string. On transistors a short string holds SN under the trip
+  point through the precharge, and D never moved (0 to 6 at ss: model 2.65 ns, transistors none).
+  Other steps did glitch (13 to 0, 2.65 ns on transistors), and the mean precharge current of the
+  block figures cannot tell them apart, so the model keeps timing that glitch, which errs slow.
+  The model's error is now taken only over steps where the model and the transistors give the
+  same output last, rising.
+- A string read after another column was taken to start with every inner node charged, and one
+  read after its own blocked row with the nodes above that row only. The word lines run across
+  all sixteen strings, so the model now carries each string's charge from read to read. More
+  important, a string that conducts while PRE_N is low has its inner nodes lifted by the
+  precharge current whatever came before, so the model now charges every node in that case. The
+  bit 1 lone bypass at WL0 read after WL1 had been modelled with no charged node at all and came
+  out 5% fast (3.227 against 3.399 ns at ss in the model), while on transistors it is the
+  slowest read of the qualification code.
+- The model gives every string with the same transistor count the same resistance wherever its
+  bypass sits, so the lone bypasses of the qualification code tie. The selector breaks ties
+  within a thousandth toward the selected cell nearer the bitline, which the transistor runs
+  found slower at every corner.
+
+With these, the third and fourth sweeps (the fourth wrote the committed table) gave model errors of 3.0%
+(sf) to 10.7% (fs) over the steps where the model and transistors agree on the output.
+
+The selector first ranked only outputs whose data change. On the product-like code set by A[5:4]
+alone, whose strings are all bypasses or all transistors, its access list gave 0.949 ns at ss
+and 0.730 ns at sf, while the 48-step random walk gave 1.095 and 1.683 ns. The walk's slowest
+step at sf, 43 to 12, changes D0 at 0.55 ns, and then D0, D2 and D3, which stay high, pulse low
+together at 1.73 ns near the end of PRE_N and return at 1.82 ns. The access bench takes the last
+crossing of any output, so that return is the step's access time. The selector now ranks an
+output that stays high as well, with the model's time for it, and still starts the access list
+with a real data change of every data bit, so that every list holds a step whose data change.

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading it against the specification, and the
 faults found were fixed in the plan. A second reading later added three cases (S1 to S3), a review of the first
-landing four more (L1 to L4), and a review of the self-test landing eight more (P1 to P4, and M1
-to M4 for the plan's new parts). Each
+landing four more (L1 to L4), a review of the self-test landing eight more (P1 to P4, and M1
+to M4 for the plan's new parts), and a review of the sense-path landing S1, S2 and Q1 to Q6 (Q5
+and Q6 belong to the 32-cell strings, which are not yet built). Each
 row gives the failing case, its severity, the fix, and the test or run that covers it. A row
 whose cover is a part not yet built says so, and that part stands in ``signoff/pending``.
 
@@ -229,3 +230,44 @@ whose cover is a part not yet built says so, and that part stands in ``signoff/p
        over 20 mismatch samples each (``doc/runs.rst``, The whole macro outside CI).
      - rom_margin configuration (rom_margin_shift); ``make macro-margin`` on the extracted
        macro, run once outside CI on 2026-12-25
+   * - S1
+     - A product code signed off on the qualification's steps. On a random code file the
+       committed access steps gave 2.86 ns at ss and 2.45 ns at sf, a 48-step random walk 2.96
+       and 2.53 ns, so the committed list missed the code's worst read.
+     - serious
+     - ``model/steps.py`` chooses every bench's steps from the code file with the model at
+       every corner, and the benches play the lists it writes into ``build/cases/``
+       (``doc/product_codes.rst``).
+     - the selected lists beside the hand-picked ones on the qualification code at every corner,
+       and beside a 48-step random walk on the three product-like codes, recorded in
+       ``doc/product_codes.rst``; ``tests/test_steps.py``
+   * - S2
+     - The glitch sweep's runt window was recorded with the sense path and margin bias still
+       schematic.
+     - minor
+     - ``benches/extra.toml`` takes the layout keys of all seven drawn blocks.
+     - ``make glitch-sweep`` at ss, recorded beside the old run in ``doc/periphery.rst``: the
+       runt window moved from 0.20 ns to 0.24 and 0.26 ns
+   * - Q2
+     - The model ranks wrongly. It is a few percent off, while cases of one list lie a few
+       percent apart, so the selector can list a step that is not the worst.
+     - serious
+     - Each list keeps every case within the model's measured error of its worst, up to its
+       length, and prints what it left out. Every signed-off code also gets a recorded random
+       walk beside its lists.
+     - ``tests/test_steps.py`` (a code with one known worst string, two unequal strings in both
+       places); the random walks of ``doc/product_codes.rst``
+   * - Q3
+     - The selector's table of block figures goes stale when a block changes, while CI still
+       plays lists chosen from the old table.
+     - serious
+     - The model bench chooses again with its fresh block figures at each corner and counts the
+       chosen steps that the lists do not play.
+     - model bench at every corner (selection_stale, at most 0)
+   * - Q4
+     - Longer lists break the CPU budget: fourteen periphery classes and the data bits give 14 to
+       18 access steps before setup reads.
+     - serious
+     - Each list is capped at the length of the hand-picked list it replaces (access 13, sense
+       6, margin 4, block 2, select 4), cases of equal structure merged.
+     - ``tests/test_steps.py`` (list lengths); ``.ci/run``'s printed CPU time

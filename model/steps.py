@@ -269,12 +269,12 @@ def choose_ranked(name, ranked, length, describe):
 
 
 def describe_access(case):
-    edge = "rises" if case.stored else "falls"
+    edge = ("rises" if case.stored else "falls") if case.moves else "stays high through its precharge pulse"
     return f"D{case.bit} {edge}, {case.key[4]} transistors, {case.key[0][0]} row and {case.key[0][1]} column bits change"
 
 
 def select_access(selector):
-    timed = [case for case in selector.cases(selector.all_steps()) if case.moves]
+    timed = [case for case in selector.cases(selector.all_steps()) if case.values[CORNERS[0]][0] is not None]
     times = {case: {corner: value[0] for corner, value in case.values.items()} for case in timed}
     worst = {corner: max(times[case][corner] for case in timed) for corner in CORNERS}
     banded = [(case, gaps(times[case], worst)) for case in timed]
@@ -282,10 +282,13 @@ def select_access(selector):
     banded.sort(key=lambda item: (round(closest(item[1]), ROUNDING), item[0].step.address % CELLS,
                                   item[0].step.lines(), item[0].bit))
 
-    # the slowest case of every data bit first, then of every periphery class, then the rest
+    # The slowest data change of every data bit first, then the slowest case of every periphery
+    # class, then the rest. An output that stays high counts too, because it can pulse low
+    # during the precharge and the access bench times its return (1.82 ns at sf on a code set
+    # by A[5:4] alone, where no data change took more than 0.85 ns).
     rounds, bits, classes = {}, set(), set()
     for case, gap in banded:
-        if case.bit not in bits:
+        if case.moves and case.bit not in bits:
             rounds[case] = 0
             bits.add(case.bit)
         elif case.key[0] not in classes:

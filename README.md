@@ -120,14 +120,28 @@ What happens otherwise, as the cocotb bench (`tb/test_rom_bist.py`, logic simula
 - TEST raised or lowered while CLK is high, with RST_N high, lets the clock gate pass a short
   pulse. No bench covers that case, and the rule above keeps RST_N low then.
 
-The code file `rom/code.hex` holds 64 lines of one hex digit, word 0 first. The committed file is
-the qualification pattern, written by `rom/gen_qualification.py` (the format has no room for a
-title line). It puts four kinds of string under every data bit: one stored 1 among fifteen stored
-0s, sixteen 0s, sixteen 1s and a mixed string. To build a product ROM, replace `rom/code.hex`
-and run `make core`, which types out `cells/rom_core.spice` and the self-test's signature
-`rtl/rom_bist_signature_pkg.sv` again, and `make build` then routes the self-test logic again. The
-worst-case steps in `tests/cases/worst_steps.txt` are chosen for the qualification pattern and
-must be chosen again for another code file.
+The code file `rom/code.hex` holds 64 lines of one hex digit, word 0 first, and lines that
+start with `#` are comments. The committed file is the qualification pattern, written by
+`rom/gen_qualification.py`. It puts four kinds of string under every data bit: one stored 1
+among fifteen stored 0s, sixteen 0s, sixteen 1s and a mixed string.
+
+A product ROM is built from its own code file with the same commands:
+
+```
+make core CODE=tables.hex   # copies the code file to rom/code.hex, types out the array and the signature
+make check                  # builds, routes the self-test logic, and signs off every configuration
+```
+
+`make core` refuses a code file in which every word is equal, because no read moves a data
+output and there is no access time to sign off. The benches do not play steps picked by hand.
+`model/steps.py` runs the model over every transition of the code file at every corner, with the
+committed block figures of `model/block_table.json`, and writes the worst steps into
+`build/cases/`: the access list, the sense list (the lowest SN-high and the highest SN-low level
+of each data bit), the margin list (the two conducting reads with the most transistors in series)
+and the block lists. `doc/product_codes.rst` explains the choice and gives the lists chosen for
+the qualification code. The model bench in CI chooses again with its own fresh block figures and
+fails its row if a chosen step is not played, so `make model-sweep` must write the table again
+after a block changes.
 
 ## Set-up and commands
 
@@ -152,7 +166,7 @@ time.
 | `make rules` | The latch-up tie distance and wide-line spacing of every drawn block and of the macro. |
 | `make logic` | The cocotb bench and the reset test of the self-test logic, on Icarus. |
 | `make flow` | Routes the self-test logic with the stock OpenROAD flow into `build/flow` and prints its violations and slacks. |
-| `make model-sweep` | The model bench at every corner, then the model's tables against corner, string position and mismatch, and its two plots in `doc/`. |
+| `make model-sweep` | The model bench at every corner, then the model's tables against corner, string position and mismatch, its two plots in `doc/`, and the selector's block table `model/block_table.json` (`RUN` names the run). |
 | `make sizing-tables` | The gm/ID and delay tables of the keeper and the margin pull-up, written to `doc/sizing_tables.rst`. |
 | `make plots` | The datasheet's plots in `doc/`, after `signoff run` on `signoff/rom.toml` and `signoff/rimstone_rom.toml`. |
 | `signoff sim signoff/rom.toml BENCH --corner tt` | One bench at one corner, while designing. |
@@ -168,7 +182,7 @@ Open items, every row not yet met and every part not yet built, are listed in
 | `rtl/` | The self-test logic `rom_bist.sv` and its signature package, generated from the code file. |
 | `tb/` | The cocotb bench and the reset test of the self-test logic. |
 | `flow/` | The OpenROAD flow set-up of the self-test logic, its report reader, and the writer of its SPICE netlist. |
-| `model/` | The Python model of access time and sense levels, its bench, sweep and sizing tables. |
+| `model/` | The Python model of access time and sense levels, its bench, sweep and sizing tables, the selector of the worst steps and its block table. |
 | `cells/` | One block a file. `rom_core.spice` is typed out by `cells/gen_rom_core.py` from the code file; every other cell is hand-written. |
 | `layout/` | The gdstk scripts of the drawn blocks with their shared drawing helpers, the macro's placement and wiring script `rimstone_rom.py`, Magic's LEF script, the extraction's configuration `extract.toml` and `merge_fingers.py`, which joins each block's parallel fingers for simulation, the plot of a layout, and the rule measurements. |
 | `benches/` | ngspice decks and their shared fixture. |
