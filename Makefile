@@ -15,7 +15,7 @@ all: build
 
 DRAWN = rom_core rom_sense rom_margin rom_rowdec rom_atd rom_addrbuf rom_addrbuf_row
 
-build: build/requirements.stamp build/cells/rom_core.spice $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice) $(DRAWN:%=build/merged/%.spice) \
+build: build/requirements.stamp build/cells/rom_core.spice build/cells/rom_margin.spice $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice) $(DRAWN:%=build/merged/%.spice) \
 	build/rtl/rom_bist_signature_pkg.sv $(STIMULUS) build/bist/rom_bist.vvp build/cells/rom_bist.spice \
 	build/gds/rimstone_rom.gds build/lef/rimstone_rom.lef build/cells/rimstone_rom_lvs.spice
 
@@ -28,14 +28,17 @@ build/requirements.stamp: requirements.txt
 build/cells/rom_core.spice: $(CODE) cells/gen_rom_core.py rimstone/codefile.py
 	$(PYTHON) cells/gen_rom_core.py --no-wire-loads --code $(CODE) --out $@
 
+build/cells/rom_margin.spice: $(CODE) cells/gen_rom_margin.py cells/gen_rom_core.py rimstone/codefile.py
+	$(PYTHON) cells/gen_rom_margin.py --code $(CODE) --out $@
+
 build/gds/rom_core.gds: layout/rom_core.py layout/drawing.py $(CODE) rimstone/codefile.py | build/requirements.stamp
 	$(PYTHON) layout/rom_core.py --code $(CODE) --out $@
 
 build/gds/rom_sense.gds: layout/rom_sense.py layout/drawing.py | build/requirements.stamp
 	$(PYTHON) layout/rom_sense.py --out $@
 
-build/gds/rom_margin.gds: layout/rom_margin.py layout/drawing.py | build/requirements.stamp
-	$(PYTHON) layout/rom_margin.py --out $@
+build/gds/rom_margin.gds: layout/rom_margin.py layout/rom_core.py layout/drawing.py $(CODE) rimstone/codefile.py | build/requirements.stamp
+	$(PYTHON) layout/rom_margin.py --code $(CODE) --out $@
 
 build/gds/rom_rowdec.gds: layout/rom_rowdec.py layout/drawing.py | build/requirements.stamp
 	$(PYTHON) layout/rom_rowdec.py --out $@
@@ -106,9 +109,10 @@ build/cells/rimstone_rom_lvs.spice: $(MACRO_CELLS)
 	{ echo "* rimstone_rom for LVS, written by make from the cells without their wire-load capacitors"; \
 	  cat $^ | grep -v '^C[A-Za-z0-9_]* \|^\.include'; } > $@
 
-# copy the array and the signature of a new code file over the committed ones
-core: build/cells/rom_core.spice build/rtl/rom_bist_signature_pkg.sv
+# copy the array, the margin replica and the signature of a new code file over the committed ones
+core: build/cells/rom_core.spice build/cells/rom_margin.spice build/rtl/rom_bist_signature_pkg.sv
 	cp build/cells/rom_core.spice cells/rom_core.spice
+	cp build/cells/rom_margin.spice cells/rom_margin.spice
 	cp build/rtl/rom_bist_signature_pkg.sv rtl/rom_bist_signature_pkg.sv
 
 build/stimulus/read.inc: tests/cases/read_order.txt rimstone/stimulus.py

@@ -27,33 +27,44 @@ def wire(name, node, kind, scale=1):
     return f"C{name} {node} VSS {WIRES_UM[kind] * scale * WIRE_FF_PER_UM:.3g}f"
 
 
-def string_lines(index, bits, wire_loads):
-    """One NAND string from BL<index> to VSS. A stored 1 is a bypass, so its two nodes are one net."""
+def string_devices(bits, bitline, node, device, gate):
+    """Transistor lines of one NAND string down to VSS, cell 0 first, and the net that its bitline
+    became. A stored 1 is a bypass, so its two nodes are one net. node, device and gate name the
+    inner net above a cell, the transistor and its gate from the cell's index."""
     cells = len(bits)
-    nodes = [f"BL{index}"]
+    nodes = [bitline]
     for cell in range(1, cells):
-        nodes.append(nodes[-1] if bits[cell - 1] else f"S{index}_{cell}")
+        nodes.append(nodes[-1] if bits[cell - 1] else node(cell))
     if bits[-1]:
-        nodes = ["VSS" if node == nodes[-1] else node for node in nodes]
+        nodes = ["VSS" if net == nodes[-1] else net for net in nodes]
     nodes.append("VSS")
 
-    bit, group = divmod(index, 4)
-    low = cells.bit_length() - 1
-    lines = [f"* string {index}: bit {bit}, A[{low + 1}:{low}] = {group}"]
+    lines = []
     for cell in range(cells):
         if bits[cell]:
             continue
         drain, source = nodes[cell], nodes[cell + 1]
-        drain_length = CONTACTED if drain == f"BL{index}" else SHARED
+        drain_length = CONTACTED if drain == bitline else SHARED
         source_length = CONTACTED if source == "VSS" else SHARED
         lines.append(
-            f"XC{index}_{cell} {drain} WL{cell} {source} VSS sg13_lv_nmos w={CELL_W}u l={CELL_L}u "
+            f"{device(cell)} {drain} {gate(cell)} {source} VSS sg13_lv_nmos w={CELL_W}u l={CELL_L}u "
             f"as={CELL_W * source_length:.4g}p ad={CELL_W * drain_length:.4g}p "
             f"ps={2 * (CELL_W + source_length):.4g}u pd={2 * (CELL_W + drain_length):.4g}u"
         )
-    if wire_loads and nodes[0] != "VSS":
-        lines.append(wire(f"BL{index}", nodes[0], "bitline", cells / CELLS))
     return lines, nodes[0]
+
+
+def string_lines(index, bits, wire_loads):
+    """One NAND string of the array from BL<index> to VSS."""
+    cells = len(bits)
+    bit, group = divmod(index, 4)
+    low = cells.bit_length() - 1
+    devices, bitline = string_devices(bits, f"BL{index}", lambda cell: f"S{index}_{cell}",
+                                      lambda cell: f"XC{index}_{cell}", lambda cell: f"WL{cell}")
+    lines = [f"* string {index}: bit {bit}, A[{low + 1}:{low}] = {group}"] + devices
+    if wire_loads and bitline != "VSS":
+        lines.append(wire(f"BL{index}", bitline, "bitline", cells / CELLS))
+    return lines, bitline
 
 
 def transmission_gate(name, left, right, on_high, on_low):

@@ -5,16 +5,20 @@ import argparse
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rimstone.codefile import CELLS, CodeFileError, read_code, replica_bits  # noqa: E402
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from drawing import ACTIV, GATPOLY, METAL1, METAL2, NWELL, PSD, Drawing, write_gds  # noqa: E402
 from rom_core import (  # noqa: E402
     CELL_L, CELL_PITCH, CELL_W, CONTACT_STEP, END_CAP, GATE_W, PAD, PAD_GAP, SELECT_LINE, SELECT_Y, STRIP_N1,
     STRIP_P1, TOP_RAIL, TOP_TIE_Y, VDD_Y, WORD_LINE, draw_strip, draw_string)
 
-# replica string, a core string whose selected bypass sits at WL15
-REPLICA_BITS = [0] * 15 + [1]
+# replica string, drawn as a core string from the code file
 SPINE_X = CELL_W / 2 + PAD_GAP + PAD / 2   # over the gate pad contacts on each side
-SPINE_TOP = (len(REPLICA_BITS) - 1) * CELL_PITCH + WORD_LINE / 2
+SPINE_TOP = (CELLS - 1) * CELL_PITCH + WORD_LINE / 2
 
 # replica mux: both transmission gates in the core's first-level strips
 MUX_CONTACTS = [0.0, CONTACT_STEP, 2 * CONTACT_STEP]    # REPLICA_BL, REPLICA_M, PB
@@ -73,12 +77,12 @@ def draw_device(drawing, left_x, y, width, length):
     return gate_x, right_x
 
 
-def draw_replica(drawing):
-    draw_string(drawing, 0, REPLICA_BITS)
+def draw_replica(drawing, bits):
+    draw_string(drawing, 0, bits)
 
     # word lines, all at VDD through the spines over the pad contacts
     edge = SPINE_X + METAL_LINE / 2
-    for cell in range(len(REPLICA_BITS)):
+    for cell in range(len(bits)):
         y = cell * CELL_PITCH
         drawing.rect(METAL1, -edge, y - WORD_LINE / 2, edge, y + WORD_LINE / 2)
     drawing.rect(METAL1, SPINE_X - METAL_LINE / 2, -WORD_LINE / 2, edge, SPINE_TOP)
@@ -148,9 +152,9 @@ def draw_bias(drawing):
                  ROW_Y + ENABLE_P_W / 2 + 0.30)
 
 
-def draw_margin(name="rom_margin"):
+def draw_margin(words, name="rom_margin"):
     drawing = Drawing(name)
-    draw_replica(drawing)
+    draw_replica(drawing, replica_bits(words))
     draw_bias(drawing)
 
     # NWell, tied along the VDD rail
@@ -174,10 +178,17 @@ def draw_margin(name="rom_margin"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw rom_margin.")
+    parser = argparse.ArgumentParser(description="Draw rom_margin, its replica string from a code file.")
+    parser.add_argument("--code", default="rom/code.hex")
     parser.add_argument("--out", default="build/gds/rom_margin.gds")
     args = parser.parse_args(argv)
-    write_gds(draw_margin(), args.out)
+    try:
+        words = read_code(args.code)
+    except CodeFileError as error:
+        print(f"rom_margin: {error}", file=sys.stderr)
+        return 1
+
+    write_gds(draw_margin(words), args.out)
     return 0
 
 

@@ -64,3 +64,20 @@ def string_contents(words, cells=CELLS):
         for bit in range(BITS):
             strings[string_of(bit, address, cells)][cell_of(address, cells)] = (word >> bit) & 1
     return strings
+
+
+def weakest_read(words, cells=CELLS):
+    """Transistors in series in the code's weakest conducting read: the most stored 0s in a string
+    that holds a stored 1. None if no string holds a stored 1."""
+    counts = [bits.count(0) for bits in string_contents(words, cells) if any(bits)]
+    return max(counts) if counts else None
+
+
+def replica_bits(words, cells=CELLS):
+    """Cell pattern of rom_margin's replica string, cell 0 first."""
+    weakest = weakest_read(words, cells)
+    if weakest is None:
+        return [0] * (cells - 1) + [1]
+    # We copy the first string that holds the weakest read, bit for bit, and not just its count,
+    # so the replica's transistors sit where that read's do, with its junctions and source levels.
+    return next(bits for bits in string_contents(words, cells) if any(bits) and bits.count(0) == weakest)

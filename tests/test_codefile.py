@@ -1,6 +1,11 @@
+from pathlib import Path
+
 import pytest
 
-from rimstone.codefile import CodeFileError, read_code, string_contents, string_of, words_for
+from rimstone.codefile import (CodeFileError, read_code, replica_bits, string_contents, string_of, weakest_read,
+                               words_for)
+
+QUALIFICATION = Path(__file__).resolve().parent.parent / "rom" / "code.hex"
 
 
 def write(tmp_path, text):
@@ -94,3 +99,39 @@ def test_address_map_of_32_cell_strings():
 def test_word_count_must_fill_the_strings():
     with pytest.raises(CodeFileError, match="64 words don't fill 16 strings of 32 cells"):
         string_contents([0] * 64, 32)
+
+
+def with_string(index, bits, words=None):
+    """Words with one string's cells set, cell 0 first."""
+    words = list(words) if words else [0] * 64
+    bit, group = divmod(index, 4)
+    for cell, stored in enumerate(bits):
+        address = 16 * group + cell
+        words[address] = words[address] & ~(1 << bit) | stored << bit
+    return words
+
+
+def test_weakest_read_counts_zeros_of_conducting_strings_only():
+    # string 6 holds 9 zeros and string 2 holds 4; the all-zero strings conduct nowhere
+    words = with_string(6, [1] * 7 + [0] * 9, with_string(2, [0] * 4 + [1] * 12))
+    assert weakest_read(words) == 9
+    words = with_string(3, [0] * 12 + [1] * 4, words)
+    assert weakest_read(words) == 12
+
+
+def test_weakest_read_of_the_qualification_code_and_of_plain_codes():
+    assert weakest_read(read_code(QUALIFICATION)) == 15
+    assert weakest_read([0xF] * 64) == 0
+    assert weakest_read([0] * 64) is None
+
+
+def test_replica_copies_the_first_string_of_the_weakest_read():
+    first = [1, 0, 0, 1, 0, 0, 0, 1] + [1] * 8
+    later = [0] * 5 + [1] * 11
+    words = with_string(9, later, with_string(5, first, with_string(1, [0, 1, 1, 1] * 4)))
+    assert replica_bits(words) == first
+    assert replica_bits(read_code(QUALIFICATION)) == [0] * 15 + [1]
+
+
+def test_replica_of_a_code_with_no_conducting_read_is_the_longest_one():
+    assert replica_bits([0] * 64) == [0] * 15 + [1]
