@@ -111,6 +111,7 @@ build/cells/rimstone_rom_lvs.spice: $(MACRO_CELLS)
 
 # copy the array, the margin replica and the signature of a new code file over the committed ones
 core: build/cells/rom_core.spice build/cells/rom_margin.spice build/rtl/rom_bist_signature_pkg.sv
+	$(PYTHON) -m rimstone.margin_range --code $(CODE)
 	cp build/cells/rom_core.spice cells/rom_core.spice
 	cp build/cells/rom_margin.spice cells/rom_margin.spice
 	cp build/rtl/rom_bist_signature_pkg.sv rtl/rom_bist_signature_pkg.sv
@@ -158,6 +159,13 @@ macro-read: build
 
 macro-margin: build
 	signoff sim benches/macro.toml margin --corner ss,fs --samples 20 --out build/macro_margin -j $(JOBS)
+
+# margin-mode rise against the replica's transistor count at ss and fs, outside CI, and the same
+# with the qualification code's replica for every count at ss (doc/sense_path.rst)
+.PHONY: replica-sweep
+replica-sweep:
+	signoff sim benches/extra.toml replica_sweep --corner ss,fs --out build/replica_sweep -j $(JOBS)
+	signoff sim benches/extra.toml replica_sweep_fixed --corner ss --out build/replica_sweep_fixed -j 1
 
 # PRE_N and SN0 against the width of a pulse on A0 at ss, outside CI
 glitch-sweep: build build/stimulus/glitch_sweep.inc
