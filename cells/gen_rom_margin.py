@@ -23,8 +23,9 @@ XMPEN MARGIN_N MARGIN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps
 XMREST PB MARGIN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, small
 
 * diode
-XMDIODEA PB PB VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one pull-up unit, long L for matching
-XMDIODEB PB PB VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one pull-up unit, long L for matching
+* One unit of the sense pull-up's size, so each pull-up carries the replica's current and SN sits
+* near PB. Two units starved PB on short replicas (doc/design_notes.rst).
+XMDIODE PB PB VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long L for matching
 
 * replica mux
 * The two gates copy the tree mux and also cut the replica current while MARGIN is low.

@@ -9,7 +9,7 @@ XMKEEP KEEP STAGE1 VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.03p ps=0.98u
 XMKEEPOFF SN MARGIN KEEP VDD sg13_lv_pmos w=0.15u l=0.13u as=0.03p ad=0.051p ps=0.7u pd=0.98u $ series switch, minimum
 
 * margin pull-up
-XMPULL SN PB VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half the replica diode, same L
+XMPULL SN PB VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ the replica diode's size, same L
 
 * first inverter
 * The trip point sits above half supply, so a conducting string is seen after a shorter fall.

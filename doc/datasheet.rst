@@ -231,11 +231,19 @@ Margin read
 -----------
 
 With MARGIN high the keepers are off and each sense node carries a PMOS pull-up mirrored from a
-replica string in rom_margin at about half its current. A conducting string then holds its
-sense node higher, by at least 100 mV at every corner (123.1 mV at fs, its worst corner, the
-margin row above, extracted blocks; 113.3 mV in the worst of 20 mismatch samples at ss on the
-whole extracted macro, ``make macro-margin``), so a string with a weak cell reads wrong in margin mode before it reads
-wrong in normal mode. A tester reads every word once with MARGIN low and once with MARGIN high,
+replica string in rom_margin at its current. A conducting string then holds its
+sense node higher, by at least 100 mV at every corner, so a string with a weak cell reads wrong
+in margin mode before it reads wrong in normal mode. With the diode of one pull-up unit,
+rom_margin's configuration gave 277.3, 357.0, 343.2, 328.9 and 236.4 mV at tt, ss, ff, sf and fs
+(``signoff run signoff/rom_margin.toml``, extracted blocks, one step). The first bias, with a
+diode of two units, gave 123.1 mV at fs in the margin row above and 113.3 mV in the worst of 20
+mismatch samples at ss on the whole extracted macro (``make macro-margin``), which has not been
+rerun with one unit.
+
+The replica is built from the code file and copies its weakest conducting read, the string with
+the most stored 0s among those that hold a stored 1. The row holds for a weakest read of 4 to 15
+transistors in series (schematic, ``make replica-sweep``). For a shorter one, such as a table
+set by A[5:4] alone, the shift falls below 100 mV, and ``make core`` warns. A tester reads every word once with MARGIN low and once with MARGIN high,
 at the same 100 MHz, or runs the self-test in both modes. Margin mode draws the replica's current
 and is not a standby state. Change MARGIN only while RST_N is low if the self-test is in use.
 

@@ -234,3 +234,30 @@ run with the flat supply read the supply and every first inverter's output at 1.
 point, and ``signoff sim signoff/rom.toml sense --corner fs --samples 10`` (work tree, 2026-12-25) gave the
 same trip points and margins as the CI run at the nine other samples, and 543.4, 528.0, 539.8 and
 562.2 mV of trip point at sample 6.
+
+Margin shift of a product code under its row
+--------------------------------------------
+
+The first rom_margin held a fixed replica of fifteen transistors, the weakest read of the
+qualification code. The pull-up current does not follow the code, so on a code whose weakest
+conducting read is shorter the SN-low level rises less: 99.0 mV at ss on a random code with 13
+transistors, and 97.9 mV at ss for 12 transistors in the replica sweep (schematic). A code set by
+A[5:4] alone leaves only the mux, 9.2 mV.
+
+Fix: the replica is typed out and drawn from the code file as a copy of the string that holds the
+weakest read, through the core's own string mapping, and ``make core`` copies it beside the core.
+With the first diode that moved the bottom of the range from 13 to 9 transistors.
+
+Diode of two units starving PB on short replicas
+------------------------------------------------
+
+With the programmed replica and the diode of two pull-up units, the shift still fell to 99.8 mV
+at ss for 8 transistors. A short replica draws more current, the diode's overdrive grows and PB
+falls (261 mV at 8 transistors, 69 mV with the mux alone, ss), and with two units the pull-up
+carries half the replica's current, so SN rises by only about half of PB.
+
+Fix: the diode is one unit, so the pull-up carries the replica's current and SN settles at PB.
+The range grows to 4 to 15 transistors (112.7 mV at ss and 106.1 mV at fs at four). The
+qualification code's margin read (read_margin, schematic) still read every word at ss and sf.
+Two units in series, which doubles the pull-up current again, and a replica mux of twice the tree
+mux's width were tried as well and not kept (``doc/sense_path.rst``, Widening the range).

@@ -289,18 +289,19 @@ Margin bias
 
 ``layout/rom_margin.py`` draws the replica string and its mux with the core's own drawing
 routines (``draw_string`` and ``draw_strip`` from ``layout/rom_core.py``), so they have the
-core's cell pitch, diffusion lengths and mux strips. The replica string is a core string with
-fifteen stored zeros and its selected bypass at WL15, with every word line tied to VDD. The
-block is 6.80 x 18.37 um.
+core's cell pitch, diffusion lengths and mux strips. The replica string is drawn from the code
+file as a copy of the core string that holds the weakest conducting read, with every word line
+tied to VDD (``doc/sense_path.rst``, Margin bias over product codes). On the qualification code
+it is string 0, fifteen stored zeros and a bypass at WL15. The block is 6.80 x 18.37 um.
 
 .. image:: rom_margin_layout.png
    :width: 30%
 
 Under the string sits the mux, whose four devices all take MARGIN or MARGIN_N. Below it a PMOS
 row under an NWell tie holds the diode, the PB reset device and the enable inverter. The diode
-is drawn as two units of the sense pull-up's size (W/L 0.50/0.50), with vertical gates like the
-pull-up, so the four pull-ups mirror one unit each at the ratio that the schematic gives. The
-schematic was split to match (``XMDIODEA`` and ``XMDIODEB`` in place of one W = 1 um device).
+is one unit of the sense pull-up's size (W/L 0.50/0.50), with a vertical gate like the pull-up,
+so each of the four pull-ups mirrors it one to one. It was first drawn as two units, and the
+second unit's place is now empty.
 
 .. list-table::
    :header-rows: 1

@@ -31,7 +31,7 @@ SOURCE_TO_GATE = 0.19     # contact half width and Cnt-to-gate space
 DIFFUSION = 0.34          # Activ past the gate, as the schematic's junction areas
 DIODE_L = 0.50
 DIODE_W = 0.50
-DIODE_SOURCE_X = (-0.40, 1.18)
+DIODE_SOURCE_X = (-0.40,)
 RESET_DRAIN_X = 2.76      # XMREST faces the other way, so its drain meets the PB line
 RESET_W = 0.30
 ENABLE_SOURCE_X = 4.00
@@ -107,7 +107,7 @@ def draw_replica(drawing, bits):
 
 
 def draw_bias(drawing):
-    # diode, two units of the sense pull-up's size
+    # diode, one unit of the sense pull-up's size
     for source_x in DIODE_SOURCE_X:
         gate_x, drain_x = draw_device(drawing, source_x, ROW_Y, DIODE_W, DIODE_L)
         drawing.rect(GATPOLY, gate_x - DIODE_L / 2, PB_LINE_Y - 0.15, gate_x + DIODE_L / 2,

@@ -7,7 +7,7 @@ import sys
 from rimstone.codefile import CodeFileError, read_code, weakest_read
 
 # transistors in series in the weakest conducting read, from the replica sweep (doc/sense_path.rst)
-MARGIN_READS = range(9, 16)
+MARGIN_READS = range(4, 16)
 
 
 def warning(words):

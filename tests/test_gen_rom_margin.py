@@ -34,7 +34,7 @@ def test_shorter_weakest_read_gives_that_many_replica_transistors():
     assert cells[0][1] == "REPLICA_BL" and cells[-1][2] == "VSS"
     assert re.search(r"^XMN1 REPLICA_M MARGIN REPLICA_BL VSS ", text, re.M)
     # the bias itself does not change with the code
-    assert re.findall(r"^XMDIODE\S+ PB PB VDD VDD sg13_lv_pmos w=0.5u l=0.5u", text, re.M)
+    assert re.findall(r"^XMDIODE PB PB VDD VDD sg13_lv_pmos w=0.5u l=0.5u", text, re.M)
 
 
 def test_replica_keeps_the_bypass_positions_of_its_string():
