@@ -270,6 +270,7 @@ and a rise of 277.3, 357.0, 343.2, 328.9 and 236.4 mV at tt, ss, ff, sf and fs. 
 fault, the pull-up at 0.15 um, still fails the row (77.8, 61.1, 101.9, 73.1 and 64.5 mV). The
 qualification code keeps its margin read with one unit too: ``signoff sim signoff/rom.toml
 read_margin --schematic`` read all 64 words with no error at sf (the slowest margin read) and
-at ss. The normal read does not see the change, because PB sits at VDD while MARGIN is low and
+at ss, and so did ``signoff sim signoff/rom.toml read_margin --corner sf`` with the drawn blocks
+extracted. The normal read does not see the change, because PB sits at VDD while MARGIN is low and
 the diode is then off. ``signoff sim signoff/rom.toml standby --corner ff`` (drawn blocks
 extracted) gave 1.083 uA, as before the change.
