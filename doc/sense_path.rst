@@ -239,9 +239,9 @@ holds the range, and ``make core`` prints a warning for a code outside it.
 Widening the range
 ~~~~~~~~~~~~~~~~~~
 
-Below about four transistors no bias can reach 100 mV without a larger pull-up. As the replica
-shortens, PB falls toward ground and the pull-up becomes a fully-on 0.5 / 0.5 um PMOS whose
-saturation current, times the read's resistance, bounds the shift. The pull-up sits on every
+The bias alone can't take the range much lower. As the replica shortens, PB falls toward ground
+and the pull-up becomes a fully-on 0.5 / 0.5 um PMOS whose saturation current, times the read's
+resistance, bounds the shift. The pull-up sits on every
 sense node, so a larger one would change the normal read, and we left it alone. The attempts,
 each with the programmed replica:
 
