@@ -17,7 +17,7 @@ all: build
 
 DRAWN = rom_core rom_sense rom_margin rom_rowdec rom_atd rom_addrbuf rom_addrbuf_row
 
-build: build/requirements.stamp build/cells/rom_core.spice $(CASE_LISTS) $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice) $(DRAWN:%=build/merged/%.spice) \
+build: build/requirements.stamp build/cells/rom_core.spice build/cells/rom_margin.spice $(CASE_LISTS) $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice) $(DRAWN:%=build/merged/%.spice) \
 	build/rtl/rom_bist_signature_pkg.sv $(STIMULUS) build/bist/rom_bist.vvp build/cells/rom_bist.spice \
 	build/gds/rimstone_rom.gds build/lef/rimstone_rom.lef build/cells/rimstone_rom_lvs.spice
 
@@ -30,14 +30,17 @@ build/requirements.stamp: requirements.txt
 build/cells/rom_core.spice: $(CODE) cells/gen_rom_core.py rimstone/codefile.py
 	$(PYTHON) cells/gen_rom_core.py --no-wire-loads --code $(CODE) --out $@
 
+build/cells/rom_margin.spice: $(CODE) cells/gen_rom_margin.py cells/gen_rom_core.py rimstone/codefile.py
+	$(PYTHON) cells/gen_rom_margin.py --code $(CODE) --out $@
+
 build/gds/rom_core.gds: layout/rom_core.py layout/drawing.py $(CODE) rimstone/codefile.py | build/requirements.stamp
 	$(PYTHON) layout/rom_core.py --code $(CODE) --out $@
 
 build/gds/rom_sense.gds: layout/rom_sense.py layout/drawing.py | build/requirements.stamp
 	$(PYTHON) layout/rom_sense.py --out $@
 
-build/gds/rom_margin.gds: layout/rom_margin.py layout/drawing.py | build/requirements.stamp
-	$(PYTHON) layout/rom_margin.py --out $@
+build/gds/rom_margin.gds: layout/rom_margin.py layout/rom_core.py layout/drawing.py $(CODE) rimstone/codefile.py | build/requirements.stamp
+	$(PYTHON) layout/rom_margin.py --code $(CODE) --out $@
 
 build/gds/rom_rowdec.gds: layout/rom_rowdec.py layout/drawing.py | build/requirements.stamp
 	$(PYTHON) layout/rom_rowdec.py --out $@
@@ -108,11 +111,13 @@ build/cells/rimstone_rom_lvs.spice: $(MACRO_CELLS)
 	{ echo "* rimstone_rom for LVS, written by make from the cells without their wire-load capacitors"; \
 	  cat $^ | grep -v '^C[A-Za-z0-9_]* \|^\.include'; } > $@
 
-# copy the array and the signature of a new code file over the committed ones, and the code file
-# over rom/code.hex, from which every bench reads the words; the worst steps must be chosen first,
-# which refuses a code file whose data never move
-core: build/cells/rom_core.spice build/rtl/rom_bist_signature_pkg.sv $(CASE_LISTS)
+# copy the array, the margin replica and the signature of a new code file over the committed ones,
+# and the code file over rom/code.hex, from which every bench reads the words; the worst steps
+# must be chosen first, which refuses a code file whose data never move
+core: build/cells/rom_core.spice build/cells/rom_margin.spice build/rtl/rom_bist_signature_pkg.sv $(CASE_LISTS)
+	$(PYTHON) -m rimstone.margin_range --code $(CODE)
 	cp build/cells/rom_core.spice cells/rom_core.spice
+	cp build/cells/rom_margin.spice cells/rom_margin.spice
 	cp build/rtl/rom_bist_signature_pkg.sv rtl/rom_bist_signature_pkg.sv
 	@if [ "$(abspath $(CODE))" != "$(abspath rom/code.hex)" ]; then cp $(CODE) rom/code.hex; fi
 
@@ -163,6 +168,13 @@ macro-read: build
 
 macro-margin: build
 	signoff sim benches/macro.toml margin --corner ss,fs --samples 20 --out build/macro_margin -j $(JOBS)
+
+# margin-mode rise against the replica's transistor count at ss and fs, outside CI, and the same
+# with the qualification code's replica for every count at ss (doc/sense_path.rst)
+.PHONY: replica-sweep
+replica-sweep:
+	signoff sim benches/extra.toml replica_sweep --corner ss,fs --out build/replica_sweep -j $(JOBS)
+	signoff sim benches/extra.toml replica_sweep_fixed --corner ss --out build/replica_sweep_fixed -j 1
 
 # PRE_N and SN0 against the width of a pulse on A0 at ss, outside CI
 glitch-sweep: build build/stimulus/glitch_sweep.inc

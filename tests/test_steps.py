@@ -168,8 +168,8 @@ def test_committed_table_reads_and_names_its_run():
 
 
 def test_make_core_refuses_a_code_whose_data_never_move(tmp_path):
-    for name in ("Makefile", "requirements.txt", steps.TABLE, "cells/gen_rom_core.py", "cells/rom_core.spice",
-                 "rtl/rom_bist_signature_pkg.sv", "rom/code.hex"):
+    for name in ("Makefile", "requirements.txt", steps.TABLE, "cells/gen_rom_core.py", "cells/gen_rom_margin.py",
+                 "cells/rom_core.spice", "cells/rom_margin.spice", "rtl/rom_bist_signature_pkg.sv", "rom/code.hex"):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)
     for package in ("model", "rimstone"):

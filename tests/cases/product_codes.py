@@ -8,16 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from rimstone.codefile import WORDS, string_contents  # noqa: E402
+from rimstone.codefile import WORDS, weakest_read  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 WALK_STEPS = 48
-
-
-def weakest_read(words):
-    """Transistors in series in the conducting read with the most of them (0 for the mux alone)."""
-    counts = [bits.count(0) for bits in string_contents(words) if 1 in bits]
-    return max(counts)
 
 
 def random_code(rng):
