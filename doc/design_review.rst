@@ -248,6 +248,18 @@ whose cover is a part not yet built says so, and that part stands in ``signoff/p
      - ``benches/extra.toml`` takes the layout keys of all seven drawn blocks.
      - ``make glitch-sweep`` at ss, recorded beside the old run in ``doc/periphery.rst``: the
        runt window moved from 0.20 ns to 0.24 and 0.26 ns
+   * - Q1
+     - Margin mode on a code whose weakest conducting read has fewer transistors. The 15-cell
+       replica fixed the pull-up current, so a code whose weakest read had 13 transistors shifted
+       99.0 mV at ss, and one set by A[5:4] alone only a few tens of mV.
+     - serious
+     - rom_margin's replica string is typed out and drawn from the code file as a copy of the
+       weakest conducting read, and the diode is one pull-up unit, so the row holds for 4 to 15
+       transistors; ``make core`` warns outside that range.
+     - rom_margin configuration (rom_margin_shift, rebuilt); ``make replica-sweep`` at ss and fs
+       over 0 to 15 transistors (``doc/sense_path.rst``); the margin bench on the selected margin
+       list of the qualification code at every corner and of the three product-like codes at ss
+       and fs (``doc/product_codes.rst``); ``tests/test_margin_range.py``
    * - Q2
      - The model ranks wrongly. It is a few percent off, while cases of one list lie a few
        percent apart, so the selector can list a step that is not the worst.

@@ -171,18 +171,18 @@ in a copy with the hand-picked lists, 2026-12-25):
      - 539.75
    * - Margin-mode rise of the worst SN-low level, mV
      - selected
-     - 152.63
-     - 121.20
-     - 201.89
-     - 144.06
-     - 122.96
+     - 277.00
+     - 339.34
+     - 343.14
+     - 321.79
+     - 235.02
    * -
      - hand-picked
-     - 152.68
-     - 123.33
-     - 201.91
-     - 145.28
-     - 123.13
+     - 277.32
+     - 356.64
+     - 343.18
+     - 328.85
+     - 236.41
    * - Access time of rom_addrbuf's configuration, ns
      - selected
      - 2.1949
@@ -198,8 +198,15 @@ in a copy with the hand-picked lists, 2026-12-25):
      - 2.9033
      - 2.7069
 
-The selected margin list is the more severe at every corner (1.2 to 2.1 mV less rise at ss, sf
-and fs). Three misses remain, each listed here, because the hand-picked list is the worse by a
+The access, sense and select runs were made on the lists chosen before the selector ranked an
+output that stays high. Since then one access step changed (17 to 48 in place of 33 to 48), and
+the access bench on the new list gave the same five figures to the last digit. The margin rows
+were run after rom_margin took its replica from the code and a diode of one unit (below). With
+the diode of two units the selected list had also been the more severe at every corner (121.20
+against 123.33 mV at ss, 122.96 against 123.13 mV at fs).
+
+The selected margin list is the more severe at every corner (17.3 mV less rise at ss, 7.1 mV at
+sf, 1.4 mV at fs). Three misses remain, each listed here, because the hand-picked list is the worse by a
 margin below what the model can resolve:
 
 - Access, up to 1.5 ps (0.04%) at tt, ss, ff and sf. Both lists are slowest on the same read,
@@ -213,7 +220,125 @@ margin below what the model can resolve:
 - SN low, up to 0.25 mV at ss and sf. The hand-picked 14 to 15 left D0's SN low 0.25 mV nearer
   the trip point than the selected 0 to 15, both within the model's error of each other.
 
+The margin replica from the code
+--------------------------------
+
+Margin mode raises a conducting read's SN-low level by the pull-up current times the read's
+resistance, and the weakest conducting read of a code (the most transistors in series) sets the
+row. rom_margin's replica string is therefore typed out and drawn from the code file like the
+core, a copy of the first string that holds the weakest read, so the pull-up current follows
+that read's conductance. With the diode of one pull-up unit the row holds for a weakest read of
+4 to 15 transistors (``doc/sense_path.rst``, schematic replica sweep at ss and fs). ``make
+core`` warns for a code outside that range and names the reason, ahead of the sign-off that will
+fail.
+
 Product-like codes
 ------------------
 
-Not yet recorded.
+``tests/cases/product_codes.py`` writes three code files with fixed seeds and a 48-step random
+walk (``tests/cases/random_walk.txt``), all in ``tests/cases/``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - What it holds
+     - Weakest conducting read
+   * - ``product_random.hex``
+     - random words
+     - 12 transistors
+   * - ``product_low.hex``
+     - random words below 8, so D3 never moves
+     - 10 transistors
+   * - ``product_columns.hex``
+     - one value a column, so A[5:4] alone sets the data
+     - the mux alone
+
+Each was built in a clone with ``make core CODE=...`` and ``make build``, and the access and sense
+benches ran at ss and sf, nominal, every block extracted, on the selected lists and on the walk
+(``signoff sim``, 2026-12-25). The margin bench ran at ss and fs on the selected margin list,
+with the replica programmed from each code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Corner
+     - Access, ns, selected / walk
+     - SN high above trip, mV, selected / walk
+     - SN low below trip, mV, selected / walk
+     - Margin shift, mV, selected
+   * - random
+     - ss
+     - 3.1851 / 3.1685
+     - 491.79 / 495.07
+     - 562.72 / 562.68
+     - 233.18
+   * -
+     - sf
+     - 2.7093 / 2.6936
+     - 422.36 / 426.79
+     - 620.47 / 620.44
+     -
+   * -
+     - fs
+     -
+     -
+     -
+     - 203.36
+   * - low
+     - ss
+     - 2.8979 / 2.8966
+     - 472.61 / 472.18
+     - 562.75 / 562.74
+     - 195.75
+   * -
+     - sf
+     - 2.5024 / 2.4884
+     - 395.51 / 394.78
+     - 620.51 / 620.50
+     -
+   * -
+     - fs
+     -
+     -
+     -
+     - 182.74
+   * - columns
+     - ss
+     - 0.9166 / 1.0947
+     - 472.81 / 472.26
+     - 562.76 / 562.76
+     - 36.56
+   * -
+     - sf
+     - 0.7025 / 1.6830
+     - 395.72 / 395.02
+     - 620.54 / 620.54
+     -
+   * -
+     - fs
+     -
+     -
+     -
+     - 34.58
+
+On the random code the selected lists are the more severe in access and SN high at both
+corners. The misses, each kept here:
+
+- Columns code, access: the walk's 1.095 ns at ss and 1.683 ns at sf against 0.917 and 0.703 ns
+  on the selected list. On the walk, outputs that stay high pulse low near the end of PRE_N and
+  return at up to 1.82 ns after a column change (43 to 12 at sf). The selector ranks such outputs
+  (``doc/design_notes.rst``), but with the mux alone in every string the model cannot tell which
+  of them pulse past half supply, and the selected 0 to 1 and 0 to 7 did not. Every figure is far
+  inside the 6 ns row.
+- SN high, 0.43 mV (ss) and 0.73 mV (sf) on the low code and 0.55 and 0.70 mV on the columns code
+  below the selected lists' worst, as on the qualification code: the model holds SN high at VDD
+  on every read without sharing.
+- SN low, up to 0.04 mV on the random code and 0.01 mV on the low code.
+- Columns code, margin shift: 36.56 mV at ss and 34.58 mV at fs against the 100 mV row. Its
+  weakest read is the mux alone, outside the 4 to 15 transistors over which the bias holds, and
+  ``make core`` warned for it.
+
+``make check`` on the random code, in a clone after ``make core CODE=tests/cases/product_random.hex``:
+not yet recorded.

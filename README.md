@@ -183,7 +183,7 @@ Open items, every row not yet met and every part not yet built, are listed in
 | `tb/` | The cocotb bench and the reset test of the self-test logic. |
 | `flow/` | The OpenROAD flow set-up of the self-test logic, its report reader, and the writer of its SPICE netlist. |
 | `model/` | The Python model of access time and sense levels, its bench, sweep and sizing tables, the selector of the worst steps and its block table. |
-| `cells/` | One block a file. `rom_core.spice` is typed out by `cells/gen_rom_core.py` from the code file; every other cell is hand-written. |
+| `cells/` | One block a file. `rom_core.spice` and `rom_margin.spice` are typed out from the code file by `cells/gen_rom_core.py` and `cells/gen_rom_margin.py`; every other cell is hand-written. |
 | `layout/` | The gdstk scripts of the drawn blocks with their shared drawing helpers, the macro's placement and wiring script `rimstone_rom.py`, Magic's LEF script, the extraction's configuration `extract.toml` and `merge_fingers.py`, which joins each block's parallel fingers for simulation, the plot of a layout, and the rule measurements. |
 | `benches/` | ngspice decks and their shared fixture. |
 | `rimstone/` | Code-file reader, stimulus writer, signature writer and the waveform measures of the benches. |
