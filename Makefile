@@ -111,15 +111,18 @@ build/cells/rimstone_rom_lvs.spice: $(MACRO_CELLS)
 	{ echo "* rimstone_rom for LVS, written by make from the cells without their wire-load capacitors"; \
 	  cat $^ | grep -v '^C[A-Za-z0-9_]* \|^\.include'; } > $@
 
-# copy the array, the margin replica and the signature of a new code file over the committed ones,
-# and the code file over rom/code.hex, from which every bench reads the words; the worst steps
-# must be chosen first, which refuses a code file whose data never move
-core: build/cells/rom_core.spice build/cells/rom_margin.spice build/rtl/rom_bist_signature_pkg.sv $(CASE_LISTS)
+# Copy a new code file over rom/code.hex, from which every bench reads the words, then type out
+# the array, the margin replica and the signature from it over the committed ones. The worst
+# steps are chosen first, which refuses a code file whose data never move, so that a refused code
+# changes nothing.
+core:
+	$(PYTHON) -m model.steps --code $(CODE) --table $(TABLE) --out build/cases
 	$(PYTHON) -m rimstone.margin_range --code $(CODE)
+	@if [ "$(abspath $(CODE))" != "$(abspath rom/code.hex)" ]; then cp $(CODE) rom/code.hex; fi
+	$(MAKE) CODE=rom/code.hex build/cells/rom_core.spice build/cells/rom_margin.spice build/rtl/rom_bist_signature_pkg.sv $(CASE_LISTS)
 	cp build/cells/rom_core.spice cells/rom_core.spice
 	cp build/cells/rom_margin.spice cells/rom_margin.spice
 	cp build/rtl/rom_bist_signature_pkg.sv rtl/rom_bist_signature_pkg.sv
-	@if [ "$(abspath $(CODE))" != "$(abspath rom/code.hex)" ]; then cp $(CODE) rom/code.hex; fi
 
 build/stimulus/read.inc: tests/cases/read_order.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus $< $@

@@ -5,7 +5,7 @@ import pytest
 from rimstone.codefile import (CodeFileError, read_code, replica_bits, string_contents, string_of, weakest_read,
                                words_for)
 
-QUALIFICATION = Path(__file__).resolve().parent.parent / "rom" / "code.hex"
+from conftest import QUALIFICATION_WORDS
 
 
 def write(tmp_path, text):
@@ -59,22 +59,18 @@ def test_address_map():
     assert sum(map(sum, strings)) == 1
 
 
-def test_committed_code_file_is_the_qualification_pattern(tmp_path):
+def test_qualification_writer_gives_a_code_file_that_reads_back(tmp_path):
     import subprocess
     import sys
-    from pathlib import Path
 
     root = Path(__file__).resolve().parent.parent
     out = tmp_path / "code.hex"
     subprocess.run([sys.executable, str(root / "rom" / "gen_qualification.py"), str(out)], check=True)
-    assert out.read_text() == (root / "rom" / "code.hex").read_text()
+    assert read_code(out) == QUALIFICATION_WORDS
 
 
 def test_qualification_pattern_holds_the_four_kinds_under_every_bit():
-    from pathlib import Path
-
-    root = Path(__file__).resolve().parent.parent
-    strings = string_contents(read_code(root / "rom" / "code.hex"))
+    strings = string_contents(QUALIFICATION_WORDS)
     for bit in range(4):
         ones = sorted(sum(strings[4 * bit + group]) for group in range(4))
         assert ones[0] == 0 and ones[1] == 1 and ones[3] == 16 and 1 < ones[2] < 16
@@ -127,7 +123,7 @@ def test_weakest_read_counts_zeros_of_conducting_strings_only():
 
 
 def test_weakest_read_of_the_qualification_code_and_of_plain_codes():
-    assert weakest_read(read_code(QUALIFICATION)) == 15
+    assert weakest_read(QUALIFICATION_WORDS) == 15
     assert weakest_read([0xF] * 64) == 0
     assert weakest_read([0] * 64) is None
 
@@ -137,7 +133,7 @@ def test_replica_copies_the_first_string_of_the_weakest_read():
     later = [0] * 5 + [1] * 11
     words = with_string(9, later, with_string(5, first, with_string(1, [0, 1, 1, 1] * 4)))
     assert replica_bits(words) == first
-    assert replica_bits(read_code(QUALIFICATION)) == [0] * 15 + [1]
+    assert replica_bits(QUALIFICATION_WORDS) == [0] * 15 + [1]
 
 
 def test_replica_of_a_code_with_no_conducting_read_is_the_longest_one():

@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from rimstone.codefile import read_code
+from rimstone.codefile import read_code, replica_bits
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "cells"))
@@ -21,10 +21,11 @@ def shorter_code(zeros):
     return words
 
 
-def test_committed_netlist_matches_the_qualification_code():
-    built = gen_rom_margin.netlist(read_code(ROOT / "rom" / "code.hex"), "rom/code.hex")
+def test_committed_netlist_matches_the_code_file():
+    words = read_code(ROOT / "rom" / "code.hex")
+    built = gen_rom_margin.netlist(words, "rom/code.hex")
     assert (ROOT / "cells" / "rom_margin.spice").read_text() == built
-    assert len(replica_cells(built)) == 15
+    assert len(replica_cells(built)) == replica_bits(words).count(0)
 
 
 def test_shorter_weakest_read_gives_that_many_replica_transistors():

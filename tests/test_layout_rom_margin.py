@@ -4,6 +4,7 @@ from pathlib import Path
 
 import gdstk
 
+from conftest import QUALIFICATION_WORDS
 from rimstone.codefile import read_code
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,7 +43,7 @@ def test_two_builds_are_byte_identical(tmp_path):
 
 
 def test_qualification_replica_has_fifteen_gates():
-    gates = replica_gates(rom_margin.draw_margin(read_code(ROOT / "rom" / "code.hex")))
+    gates = replica_gates(rom_margin.draw_margin(QUALIFICATION_WORDS))
     assert gates == [rom_core.word_line_y(cell) for cell in range(15)]
 
 

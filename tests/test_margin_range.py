@@ -31,7 +31,10 @@ def test_short_weakest_read_warns_and_passes(tmp_path):
 
 
 def test_qualification_code_and_the_range_ends_are_quiet(tmp_path):
-    assert check(ROOT / "rom" / "code.hex").stderr == ""
+    from conftest import QUALIFICATION_WORDS
+    qualification = tmp_path / "qualification.hex"
+    qualification.write_text("".join(f"{word:X}\n" for word in QUALIFICATION_WORDS))
+    assert check(qualification).stderr == ""
     for zeros in (margin_range.MARGIN_READS[0], 15):
         assert check(code_file(tmp_path, zeros)).stderr == ""
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import QUALIFICATION_WORDS
 from model import steps
 from model.steps import CORNERS, LENGTHS, SelectionError, Selector
 from rimstone.codefile import BITS, CELLS, WORDS, read_code
@@ -85,7 +86,7 @@ def test_the_longer_of_two_strings_wins_in_either_place(long_column, short_colum
 
 
 def test_lists_stay_within_their_lengths_on_the_qualification_code():
-    chosen = steps.select_all(Selector(read_code(ROOT / "rom" / "code.hex"), table(error_pct=10.0)))
+    chosen = steps.select_all(Selector(QUALIFICATION_WORDS, table(error_pct=10.0)))
     assert [choice.name for choice in chosen] == ["access", "sense", "margin", "block", "select"]
     for choice in chosen:
         assert 0 < len(choice.lines()) <= LENGTHS[choice.name], choice.name
@@ -94,7 +95,7 @@ def test_lists_stay_within_their_lengths_on_the_qualification_code():
 
 
 def test_sense_list_covers_both_levels_of_every_bit_or_says_so():
-    choice = steps.select_sense(Selector(read_code(ROOT / "rom" / "code.hex"), table()))
+    choice = steps.select_sense(Selector(QUALIFICATION_WORDS, table()))
     named = " ".join(choice.notes.values()) + " ".join(name for name, _ in choice.left_out)
     for bit in range(BITS):
         assert f"SN high of D{bit}" in named and f"SN low of D{bit}" in named
@@ -107,7 +108,7 @@ def test_a_column_change_reads_the_new_column_at_the_old_row_first():
 
 
 def test_written_list_plays_back_as_chosen(tmp_path):
-    selector = Selector(read_code(ROOT / "rom" / "code.hex"), table())
+    selector = Selector(QUALIFICATION_WORDS, table())
     for choice in steps.select_all(selector):
         path = tmp_path / f"{choice.name}.txt"
         path.write_text(steps.list_text(choice, "rom/code.hex"))
@@ -116,7 +117,7 @@ def test_written_list_plays_back_as_chosen(tmp_path):
 
 
 def test_a_list_that_misses_a_chosen_step_is_counted(tmp_path):
-    selector = Selector(read_code(ROOT / "rom" / "code.hex"), table())
+    selector = Selector(QUALIFICATION_WORDS, table())
     chosen = steps.select_all(selector)
     for choice in chosen:
         (tmp_path / f"{choice.name}.txt").write_text(steps.list_text(choice, "rom/code.hex"))
@@ -188,7 +189,7 @@ def test_make_core_refuses_a_code_whose_data_never_move(tmp_path):
 def test_selected_access_list_is_no_faster_than_the_hand_picked_one_in_the_model():
     """The hand-picked lists of the qualification code stay as the selector's test: with the
     committed table, the model's slowest step of the chosen list is at least as slow at every corner."""
-    selector = Selector(read_code(ROOT / "rom" / "code.hex"), steps.read_table(ROOT / steps.TABLE))
+    selector = Selector(QUALIFICATION_WORDS, steps.read_table(ROOT / steps.TABLE))
     chosen = steps.select_access(selector).lines()
     hand_picked = [(step.address, step.measured) for step in steps.read_steps(CASES / "worst_steps.txt")]
     for corner in CORNERS:
@@ -198,7 +199,7 @@ def test_selected_access_list_is_no_faster_than_the_hand_picked_one_in_the_model
 
 
 def test_margin_list_reads_the_most_transistors_in_series():
-    selector = Selector(read_code(ROOT / "rom" / "code.hex"), table())
+    selector = Selector(QUALIFICATION_WORDS, table())
     margin = steps.select_margin(selector)
     assert len(margin.steps) == 2
     assert all("15 transistors" in note for note in margin.notes.values())

@@ -101,8 +101,9 @@ def test_bad_glitch_cases(tmp_path, text, message):
 
 
 def test_committed_glitch_cases_flip_bits_both_ways():
-    from rimstone.codefile import read_code
-    words = read_code(ROOT / "rom" / "code.hex")
+    # the glitch cases are picked for the qualification pattern
+    from conftest import QUALIFICATION_WORDS
+    words = QUALIFICATION_WORDS
     for case in stimulus.read_glitch_cases(ROOT / "tests" / "cases" / "glitch_steps.txt"):
         before, after = words[case.settled], words[case.target]
         assert before & ~after and after & ~before, case
