@@ -263,8 +263,8 @@ output rises, came out near 200%. The fourteen periphery steps showed three faul
   within a thousandth toward the selected cell nearer the bitline, which the transistor runs
   found slower at every corner.
 
-With these, the third and fourth sweeps (the fourth wrote the committed table) gave model errors of 3.0%
-(sf) to 10.7% (fs) over the steps where the model and transistors agree on the output.
+With these, the later sweeps gave model errors of 3.0% (sf) to 10.7% (fs) over the steps where
+the model and transistors agree on the output (``doc/runs.rst``, Worst steps from the code file).
 
 The selector first ranked only outputs whose data change. On the product-like code set by A[5:4]
 alone, whose strings are all bypasses or all transistors, its access list gave 0.949 ns at ss

@@ -86,9 +86,9 @@ simulates the block figures in CI at every corner, chooses again with its own fr
 place of the table's at its corner and prints the chosen steps that the lists in
 ``build/cases/`` do not play. The project's own row ``selection_stale`` (signoff/rom.toml) holds
 that count at 0 at every corner, so a change that moves the worst case fails CI until ``make
-model-sweep`` writes the table again. The committed table comes from the fourth model sweep of
-2026-12-25 in the work tree, whose model bench played the access list that the table itself
-chooses, and each corner gave 0.
+model-sweep`` writes the table again. The committed table comes from the fifth model sweep of
+2026-12-25 in the work tree, after rom_margin took its replica from the code, whose model bench
+played the access list that the table itself chooses, and each corner gave 0.
 
 The qualification code
 ----------------------
@@ -342,3 +342,8 @@ corners. The misses, each kept here:
 
 ``make check`` on the random code, in a clone after ``make core CODE=tests/cases/product_random.hex``:
 not yet recorded.
+
+Two case files are still the qualification pattern's and are not chosen from the code: the
+glitch bench's skew and pulses (``tests/cases/glitch_steps.txt``), which were placed where the
+qualification code flips bits both ways, and the standby bench's one access. On a product code
+the glitch bench still checks every word it reads, but its pulses need not flip the same bits.

@@ -614,6 +614,42 @@ and fs were 474.7, 445.7, 503.1, 371.8 and 468.3 mV on Magic's netlist and 473.6
 597.2 and 518.6 against 624.2, 538.6, 706.2, 599.1 and 517.6 mV. The macro's configuration
 still simulates Magic's flat netlist of the whole macro, and its figures were the same.
 
+Worst steps from the code file
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The selector (``doc/product_codes.rst``) reads a block table that ``make model-sweep`` writes.
+The model bench plays ``tests/cases/periphery_steps.txt`` and then the access list, so the table
+and the access list depend on each other, and the sweep was run until the lists it chose were
+the ones its model bench had played (work tree, 2026-12-25, ``make model-sweep``, KLU):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - What changed before it
+     - Result
+   * - 1
+     - first run, on lists from a table filled by hand for a first test
+     - the model's error, then taken over every step whose slowest output rises, came out near
+       200% at every corner, so the bench failed (``doc/design_notes.rst``)
+   * - 2
+     - error taken where model and transistors give the same output last, rising
+     - model errors 4.9, 7.6, 6.1, 3.4 and 9.5% at tt, ss, ff, sf and fs
+   * - 3
+     - the precharge charges a string that conducts while PRE_N is low; ties toward WL0
+     - errors 4.75, 8.61, 5.99, 3.03 and 10.68%; the lists chosen from it were those it played
+   * - 4
+     - an output that stays high is ranked; one access step changed (17 to 48)
+     - the same errors; the lists chosen were those it played, selection_stale 0 at every corner
+   * - 5
+     - rom_margin took its replica from the code and one diode unit
+     - errors 4.75, 8.62, 6.02, 3.04 and 10.68%, pull-up current 9.9 uA at sf and 10.9 uA at fs;
+       the same lists, selection_stale 0 at every corner. This run wrote the committed table.
+
+The selected lists ran beside the hand-picked ones, and on three product-like codes beside a
+48-step random walk, in ``doc/product_codes.rst``. ``make glitch-sweep`` at ss with every block
+extracted is recorded in ``doc/periphery.rst``.
+
 The whole macro outside CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import rom_model  # noqa: E402
 from rimstone.codefile import BITS, CELLS, CodeFileError, WORDS, read_code, string_of  # noqa: E402
-from rimstone.stimulus import ADDRESS_BITS, SequenceError, read_steps  # noqa: E402
+from rimstone.stimulus import ADDRESS_BITS, read_steps  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 ROW_BITS = 4
