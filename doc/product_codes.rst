@@ -83,8 +83,11 @@ A code file in which every word is equal moves no data output, so it has no acce
 
 The table goes stale when a block changes, and the lists with it. The model bench, which
 simulates the block figures in CI at every corner, chooses again with its own fresh figures in
-place of the table's at its corner and prints the chosen steps that the lists in
-``build/cases/`` do not play. The project's own row ``selection_stale`` (signoff/rom.toml) holds
+place of the table's at its corner and prints every chosen case that the lists in
+``build/cases/`` hold nothing as severe as (within a thousandth, in the model): an output of
+the access list, an output and level of the sense list, the margin list's transistor count or
+a block list's step. Figures are compared and not steps, because steps of equal severity can
+trade places when a figure moves in its last digits, as between two builds of different codes. The project's own row ``selection_stale`` (signoff/rom.toml) holds
 that count at 0 at every corner, so a change that moves the worst case fails CI until ``make
 model-sweep`` writes the table again. The committed table comes from the fifth model sweep of
 2026-12-25 in the work tree, after rom_margin took its replica from the code, whose model bench

@@ -447,11 +447,11 @@ def model_error(results, transistor, last_bits):
 
 def selection_missing(figures, error, corner):
     """Reruns the selector with this corner's fresh figures in place of the committed table's, and
-    lists the steps it chooses that the benches' lists do not play."""
+    lists the cases it chooses that the benches' lists hold nothing as severe as."""
     table = selection.read_table(ROOT / selection.TABLE)
     table[corner] = selection.corner_entry({"figures": figures, "error_pct": error * 100}, f"fresh figures at {corner}")
     chooser = selection.Selector(read_code(ROOT / CODE_FILE), table)
-    return selection.missing_from(selection.select_all(chooser), ROOT / CASES)
+    return selection.missing_from(chooser, selection.select_all(chooser), ROOT / CASES)
 
 
 def main():

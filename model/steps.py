@@ -459,15 +459,47 @@ def played_steps(path):
     return found
 
 
-def missing_from(choices, folder):
-    """Steps of a fresh choice that the played lists in a folder do not hold."""
+TOLERANCE = 10 ** -ROUNDING
+
+
+def severities(selector, name, steps):
+    """The worst figure of a list's steps in each group, at each corner, larger worse: the data
+    time of each output in the access list, of the step in the block lists, the SN margin of each
+    output and level in the sense list (negated), and the transistors in series of the margin list."""
+    worst = {}
+    for case in selector.cases(steps):
+        if name == "access":
+            group, values = case.bit, {corner: value[0] for corner, value in case.values.items()}
+        elif name in ("block", "select"):
+            group, values = None, {corner: value[0] for corner, value in case.values.items()} if case.moves else None
+        elif name == "sense":
+            group = (case.bit, case.stored)
+            values = {corner: -sense_margin(selector, case, corner) for corner in CORNERS}
+        else:
+            group, values = None, {corner: case.key[4] for corner in CORNERS} if case.stored else None
+        if values is None or None in values.values():
+            continue
+        found = worst.setdefault(group, dict(values))
+        for corner, value in values.items():
+            found[corner] = max(found[corner], value)
+    return worst
+
+
+def missing_from(selector, choices, folder):
+    """Cases that a fresh choice holds and that the played lists in a folder hold nothing as severe
+    as, within a thousandth, at some corner: one entry for each output, level or list short of it.
+    Steps of equal severity may differ between two choices, so the figures are compared and not
+    the steps."""
     missing = []
     for choice in choices:
-        path = Path(folder) / f"{choice.name}.txt"
-        played = played_steps(path)
-        for step in choice.steps:
-            if step not in played:
-                missing.append(f"{choice.name}: {step.previous} to {step.address}")
+        played = severities(selector, choice.name, played_steps(Path(folder) / f"{choice.name}.txt"))
+        for group, chosen in severities(selector, choice.name, choice.steps).items():
+            have = played.get(group)
+            short = [corner for corner in CORNERS
+                     if have is None or chosen[corner] - have[corner] > TOLERANCE * abs(chosen[corner])]
+            if short:
+                label = "" if group is None else f" {group}"
+                missing.append(f"{choice.name}{label}: nothing as severe played at {', '.join(short)}")
     return missing
 
 

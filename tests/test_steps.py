@@ -113,18 +113,32 @@ def test_written_list_plays_back_as_chosen(tmp_path):
         path = tmp_path / f"{choice.name}.txt"
         path.write_text(steps.list_text(choice, "rom/code.hex"))
         assert steps.played_steps(path) == choice.steps
-    assert steps.missing_from(steps.select_all(selector), tmp_path) == []
+    assert steps.missing_from(selector, steps.select_all(selector), tmp_path) == []
 
 
-def test_a_list_that_misses_a_chosen_step_is_counted(tmp_path):
+def test_a_list_short_of_a_chosen_case_is_counted(tmp_path):
     selector = Selector(QUALIFICATION_WORDS, table())
     chosen = steps.select_all(selector)
     for choice in chosen:
         (tmp_path / f"{choice.name}.txt").write_text(steps.list_text(choice, "rom/code.hex"))
-    shutil.copy(CASES / "worst_steps.txt", tmp_path / "access.txt")
-    hand_picked = steps.played_steps(CASES / "worst_steps.txt")
-    expected = [step for step in chosen[0].steps if step not in hand_picked]
-    assert len(steps.missing_from(chosen, tmp_path)) == len(expected) > 0
+    # a sense list of one step, which reads D3 at a blocked cell only
+    (tmp_path / "sense.txt").write_text("16 setup\n31\n")
+    missing = steps.missing_from(selector, chosen, tmp_path)
+    assert "sense (3, 1): nothing as severe played at tt, ss, ff, sf, fs" in missing
+    # a margin list of a shorter read
+    (tmp_path / "margin.txt").write_text("1 setup\n0\n")
+    assert any(entry.startswith("margin: nothing as severe") for entry in steps.missing_from(selector, chosen, tmp_path))
+
+
+def test_a_list_as_severe_with_other_steps_is_not_counted(tmp_path):
+    selector = Selector(QUALIFICATION_WORDS, table())
+    chosen = steps.select_all(selector)
+    for choice in chosen:
+        (tmp_path / f"{choice.name}.txt").write_text(steps.list_text(choice, "rom/code.hex"))
+    # the D0 lone bypass after the row above it instead of after the chosen one: same figures
+    access = (tmp_path / "access.txt").read_text()
+    (tmp_path / "access.txt").write_text(access + "14 setup\n15\n")
+    assert steps.missing_from(selector, chosen, tmp_path) == []
 
 
 # refusals
