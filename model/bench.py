@@ -195,6 +195,15 @@ wrdata mismatch_sense.txt {keepers} {stages}
 """
 
 
+# the array and four sense amplifiers, from the address pins to D
+ARRAY_AND_SENSE = """XARRAY a0 a1 a2 a3 a4 a5 ba0 ba1 ba2 ba3 ba4 ba5 test margin pre_n pb sn0 sn1 sn2 sn3 vdd 0 rom_array
+XS0 sn0 pre_n margin pb d0 vdd 0 rom_sense
+XS1 sn1 pre_n margin pb d1 vdd 0 rom_sense
+XS2 sn2 pre_n margin pb d2 vdd 0 rom_sense
+XS3 sn3 pre_n margin pb d3 vdd 0 rom_sense
+"""
+
+
 def macro_deck(header, netlist, stimulus):
     """The array and four sense amplifiers from the pins, over the worst-case steps."""
     word_lines = " ".join(f"v(xarray.wl{row})" for row in range(16))
@@ -205,12 +214,7 @@ def macro_deck(header, netlist, stimulus):
 .include {ROOT}/benches/fixture.inc
 Vmargin margin_source 0 0
 Vclk clk_source 0 0
-XARRAY a0 a1 a2 a3 a4 a5 ba0 ba1 ba2 ba3 ba4 ba5 test margin pre_n pb sn0 sn1 sn2 sn3 vdd 0 rom_array
-XS0 sn0 pre_n margin pb d0 vdd 0 rom_sense
-XS1 sn1 pre_n margin pb d1 vdd 0 rom_sense
-XS2 sn2 pre_n margin pb d2 vdd 0 rom_sense
-XS3 sn3 pre_n margin pb d3 vdd 0 rom_sense
-.options reltol=1e-4 method=gear klu
+{ARRAY_AND_SENSE}.options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "cells"))
 
 import gen_rom_core  # noqa: E402
 import gen_rom_margin  # noqa: E402
-from model.bench import STDCELLS, BenchError, run_ngspice  # noqa: E402
+from model.bench import ARRAY_AND_SENSE, STDCELLS, BenchError, run_ngspice  # noqa: E402
 from rimstone.codefile import CELLS, WORDS, read_code, weakest_read  # noqa: E402
 from rimstone.measure import MeasureError, Waveform, margin_shift, sense_levels  # noqa: E402
 from rimstone.stimulus import SAMPLE, Step, include_text, margin_offset, schedule  # noqa: E402
@@ -51,12 +51,7 @@ def deck(header, netlist, core, margin, stimulus):
 .include {ROOT}/benches/fixture.inc
 .csparam supply={{vdd}}
 Vclk clk_source 0 0
-XARRAY a0 a1 a2 a3 a4 a5 ba0 ba1 ba2 ba3 ba4 ba5 test margin pre_n pb sn0 sn1 sn2 sn3 vdd 0 rom_array
-XS0 sn0 pre_n margin pb d0 vdd 0 rom_sense
-XS1 sn1 pre_n margin pb d1 vdd 0 rom_sense
-XS2 sn2 pre_n margin pb d2 vdd 0 rom_sense
-XS3 sn3 pre_n margin pb d3 vdd 0 rom_sense
-.options reltol=1e-3 method=gear klu
+{ARRAY_AND_SENSE}.options reltol=1e-3 method=gear klu
 .control
 set num_threads=1
 set wr_singlescale
