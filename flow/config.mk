@@ -21,14 +21,18 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # floorplan
-# At 85% detailed placement fails in clock tree synthesis. The ring of the stock power grid
-# needs a 17.5 um margin, so our own grid has straps only and the die keeps 3 um around the rows.
-export CORE_UTILIZATION = 80
+# At 85% utilisation detailed placement fails in clock tree synthesis. The ring of the stock
+# power grid needs a 17.5 um margin, so our own grid has straps only and the die keeps 3 um
+# around the rows. The die is fixed at the size that 80% gave for the qualification code, and
+# not taken from the utilisation, because the signature changes the logic with the code file and
+# the macro is placed around this block.
+export DIE_AREA = 0 0 56.42 56.42
+export CORE_AREA = 3 3 53.42 53.42
 export PLACE_DENSITY = 0.6
-export CORE_MARGIN = 3
 export PDN_TCL = $(PROJECT_ROOT)/flow/pdn.tcl
 
-# every signal pin on the top edge, which faces the array in the macro
+# every signal pin on the top edge, which faces the array in the macro, at the places of pins.tcl
+export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/pins.tcl
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:* -exclude bottom:*
 
 # clock tree within the kit's fanout limit of 8, from the smallest buffer that meets it
