@@ -301,3 +301,21 @@ The range grows to 4 to 15 transistors (112.7 mV at ss and 106.1 mV at fs at fou
 qualification code's margin read (read_margin, schematic) still read every word at ss and sf.
 Two units in series, which doubles the pull-up current again, and a replica mux of twice the tree
 mux's width were tried as well and not kept (``doc/sense_path.rst``, Widening the range).
+
+The self-test's pins moving with the code file
+----------------------------------------------
+
+The first ``make check`` on the random product code (in a clone after ``make core``) ended
+SIGNOFF FAIL on rimstone_rom.toml: LVS of the assembled macro found PASS joined to another net
+and 122 nets of the address buffers unmatched, and the standby bench found no VDD_BIST. Every
+block configuration passed. The signature is a constant inside rom_bist's logic, so a new code
+file gives other gates, and the flow's pin placer had put eleven of the fourteen signal pins at
+other places on the top edge (ba[0] at 36.00 um instead of 42.72 um), with a die 0.02 um
+smaller. The macro's wiring reaches each pin where it finds it, but its channels above the
+block are ordered for the qualification code's places, so the stubs crossed.
+
+Fix: ``flow/config.mk`` fixes the die at the 56.42 um that 80% utilisation gave for the
+qualification code and places the fourteen signal pins with ``flow/pins.tcl`` at that code's
+places. For the qualification code the routed netlist is the same as before, with the same
+slacks. For the random code the pins and the die then matched the qualification code's, and
+LVS of the assembled macro passed.
