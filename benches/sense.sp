@@ -49,6 +49,10 @@ alter RT0 1
 alter RT1 1
 alter RT2 1
 alter RT3 1
+* A 1 Tohm shunt on every node for the sweep alone: on the random product code the sweep's
+* operating point found a string node with no DC path at fs (sample 10), and every stepping
+* failed. The transient before it is not touched.
+option rshunt=1e12
 dc Vtrip $&trip_from $&trip_to 2m
 let inv0 = v(xs0.stage1)
 let inv1 = v(xs1.stage1)

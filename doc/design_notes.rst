@@ -319,3 +319,19 @@ qualification code and places the fourteen signal pins with ``flow/pins.tcl`` at
 places. For the qualification code the routed netlist is the same as before, with the same
 slacks. For the random code the pins and the die then matched the qualification code's, and
 LVS of the assembled macro passed.
+
+The trip-point sweep without an operating point on a product code
+-----------------------------------------------------------------
+
+In the same ``make check`` on the random product code, rom.toml failed one run of 50: the sense
+bench at fs, mismatch sample 10, found no operating point for its trip-point sweep. KLU reported
+a singular matrix at a string node of the core (``xarray.xcore.s3_4``), and gmin stepping,
+source stepping and the transient op all failed, so the bench gave no value. Every other row of
+rom.toml, and every other sample, passed on that code.
+
+Fix: the sense deck sets ``option rshunt=1e12`` before the sweep, a 1 Tohm shunt from every node
+to ground, as the model bench's block deck does. The transient is run before it and is not
+touched. A copy of the failing run then converged by dynamic gmin stepping and gave trip points
+of 538.7, 545.0, 528.3 and 528.2 mV, and a copy of the qualification code's nominal run at fs gave
+the same trip points as without the shunt to the 0.1 mV printed (539.8, 539.8, 540.0 and
+539.8 mV).
