@@ -406,6 +406,14 @@ Known limits
   that bench at ss.
 - The self-test needs its reset rule. A run without the reset, or with TEST dropped, gives no
   valid PASS.
+- Margin mode holds its 100 mV row only for a code whose weakest conducting read has 4 to 15
+  transistors in series. A table set by A[5:4] alone gave 36.6 mV at ss, and ``make core`` warns
+  for such a code.
+- A product code is signed off on steps that the model chose. The model ranks within a few
+  percent, and a 48-step random walk found outputs that stay high pulsing past half supply later
+  than the chosen steps on a code set by A[5:4] alone (1.68 against 0.70 ns at sf, both far
+  inside 6 ns). The glitch bench's cases are still those of the qualification code
+  (``doc/product_codes.rst``).
 
 Model
 -----
