@@ -343,8 +343,39 @@ corners. The misses, each kept here:
   weakest read is the mux alone, outside the 4 to 15 transistors over which the bias holds, and
   ``make core`` warned for it.
 
-``make check`` on the random code, in a clone after ``make core CODE=tests/cases/product_random.hex``:
-not yet recorded.
+``make check`` ran on the random code in a clone after ``make core
+CODE=tests/cases/product_random.hex``, with ``.ci/run`` and an empty HOME (2026-12-25). The first
+run ended SIGNOFF FAIL on two configurations and found two faults of the product flow, both fixed
+(``doc/design_notes.rst``): the self-test's pins moved with the signature, so the assembled macro
+failed LVS and its standby bench found no VDD_BIST, and the sense bench's trip-point sweep found no
+operating point at fs in one mismatch sample. The run on the commit with both fixes ended SIGNOFF
+PASS on all nine configurations in 1757 s of wall time and 197 CPU-minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Random code
+   * - Access time at ss (rom.toml, selected access list)
+     - 3.1858 ns
+   * - Access time of the extracted macro at ss (rimstone_rom.toml, block list)
+     - 3.2763 ns
+   * - SN high above the trip point, 10 mismatch samples a corner
+     - 399.74 mV
+   * - SN low below the trip point, 10 mismatch samples a corner
+     - 517.63 mV
+   * - Margin-mode rise at fs (rom.toml, selected margin list)
+     - 203.36 mV
+   * - Margin shift of rom_margin's configuration
+     - 203.45 mV
+   * - Model access agreement
+     - 6.32%
+   * - selection_stale
+     - 0 at every corner
+   * - Standby current at ff, blocks and extracted macro
+     - 1.075 and 1.081 uA
+   * - Active power at tt
+     - 123.5 uW
 
 Two case files are still the qualification pattern's and are not chosen from the code: the
 glitch bench's skew and pulses (``tests/cases/glitch_steps.txt``), which were placed where the
