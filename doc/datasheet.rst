@@ -235,10 +235,9 @@ replica string in rom_margin at its current. A conducting string then holds its
 sense node higher, by at least 100 mV at every corner, so a string with a weak cell reads wrong
 in margin mode before it reads wrong in normal mode. With the diode of one pull-up unit,
 rom_margin's configuration gave 277.3, 357.0, 343.2, 328.9 and 236.4 mV at tt, ss, ff, sf and fs
-(``signoff run signoff/rom_margin.toml``, extracted blocks, one step). The first bias, with a
-diode of two units, gave 123.1 mV at fs in the margin row above and 113.3 mV in the worst of 20
-mismatch samples at ss on the whole extracted macro (``make macro-margin``), which has not been
-rerun with one unit.
+(``signoff run signoff/rom_margin.toml``, extracted blocks, one step), and the whole extracted
+macro 322.6 mV or more at ss and 232.9 mV or more at fs over 20 mismatch samples each (``make
+macro-margin``). The first bias, with a diode of two units, had given 123.1 mV at fs.
 
 The replica is built from the code file and copies its weakest conducting read, the string with
 the most stored 0s among those that hold a stored 1. The row holds for a weakest read of 4 to 15

@@ -685,6 +685,34 @@ the worst SN-low level stayed at or above the specification's 100 mV in every sa
      - 124.9
      - 4.15
 
+Those runs had the first margin bias, a fixed 15-transistor replica under a diode of two
+pull-up units. With the replica programmed from the code and a diode of one unit, ``make
+macro-margin`` ran again (work tree, 2026-12-25, KLU, the selector's margin list 7 to 15 and 19
+to 23, seed as before):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest (mV), sample
+     - Highest (mV)
+     - Mean (mV)
+     - Sigma (mV)
+   * - ss
+     - 322.62, sample 8
+     - 424.22
+     - 368.1
+     - 29.2
+   * - fs
+     - 232.85, sample 8
+     - 259.41
+     - 243.1
+     - 8.2
+
+The larger pull-up current lifts the weakest SN-low level to 425 mV at 6 ns in the worst sample
+at ss, about 140 mV under the 563 mV trip point there, so a margin read still resolves a good
+string, and the 64-word margin read of rom.toml (nominal) read 0 errors at every corner.
+
 The 40 runs took 6113 s of user time on two cores (51 minutes of wall time).
 
 The planted access fault now patches the drawn ATD and its schematic together (the second

@@ -65,8 +65,9 @@ the worst of tt, ss, ff, sf and fs unless a corner is named, and `doc/runs.rst` 
 | LEF of the macro: size, every pin on its own net's metal, all metal under a pin or an obstruction | pass | pass, 18 pins | layout | |
 
 Outside CI, once (`doc/runs.rst`): the whole extracted macro read its 64 words at ss with 0 bit
-errors (`make macro-read`), and its margin-mode rise stayed at 113.3 mV or more at ss and
-117.1 mV or more at fs over 20 mismatch samples each (`make macro-margin`).
+errors (`make macro-read`, first margin bias), and with the margin replica programmed from the
+code its margin-mode rise stayed at 322.6 mV or more at ss and 232.9 mV or more at fs over 20
+mismatch samples each (`make macro-margin`).
 
 The macro measures 116.02 x 149.08 um, 17,296 um2 or 67.6 um2 a bit. Its core (the 16 x 16
 array with its four tree muxes) takes 28.2 x 20.9 um, 588.5 um2 or 2.30 um2 a bit, and the
