@@ -227,7 +227,8 @@ whose cover is a part not yet built says so, and that part stands in ``signoff/p
      - rom_margin's configuration judges the margin shift (rom_margin_shift). The diode is drawn
        as two units of the pull-up's size in the pull-up's orientation. On the assembled macro,
        extracted whole, the shift stayed at 113.3 mV or more at ss and 117.1 mV or more at fs
-       over 20 mismatch samples each (``doc/runs.rst``, The whole macro outside CI).
+       over 20 mismatch samples each, and with the replica programmed from the code and one diode
+       unit (Q1) at 322.6 and 232.9 mV or more (``doc/runs.rst``, The whole macro outside CI).
      - rom_margin configuration (rom_margin_shift); ``make macro-margin`` on the extracted
        macro, run once outside CI on 2026-12-25
    * - S1
