@@ -149,6 +149,10 @@ build/stimulus/select.inc: build/cases/select.txt rimstone/stimulus.py
 build/stimulus/block_twice.inc: build/cases/block.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus --margin-pass $< $@
 
+# the datasheet's waveform plays the hand-picked steps of the qualification code, which its text describes
+build/stimulus/waveform.inc: tests/cases/worst_steps.txt rimstone/stimulus.py
+	$(PYTHON) -m rimstone.stimulus $< $@
+
 build/stimulus/standby.inc: tests/cases/standby_steps.txt rimstone/stimulus.py
 	$(PYTHON) -m rimstone.stimulus $< $@
 
@@ -251,7 +255,7 @@ model-sweep: build
 .PHONY: plots
 
 # datasheet plots; they read the records of signoff run on signoff/rom.toml and rimstone_rom.toml (make check) as well
-plots: build
+plots: build build/stimulus/waveform.inc
 	signoff sim signoff/rom.toml access --schematic --corner tt,ss,ff,sf,fs --out build/schematic -j $(JOBS)
 	signoff sim benches/datasheet.toml waveform --corner tt --out build/waveform -j 1
 	$(PYTHON) doc/plots.py

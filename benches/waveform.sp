@@ -1,6 +1,6 @@
-rimstone-rom read waveforms over the worst-case steps, for the datasheet
+rimstone-rom read waveforms over the qualification code's hand-picked steps, for the datasheet
 .include $ROOT/cells/rom_array.spice
-.include $ROOT/build/stimulus/access.inc
+.include $ROOT/build/stimulus/waveform.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/ba_hold.inc
 .csparam supply={vdd}

@@ -167,8 +167,8 @@ flow and the logic benches, and "layout" a rule measured on the drawn GDS.
 
 .. include:: datasheet_rows.rst
 
-The model row compares the model's access time with the transistors' for the same worst step
-(word 14 to word 15), both from the model bench of the sign-off run:
+The model row compares the model's access time with the transistors' for the model's worst step
+(word 49 to word 48, the bit 1 lone bypass), both from the model bench of the sign-off run:
 
 .. list-table::
    :header-rows: 1
@@ -178,25 +178,25 @@ The model row compares the model's access time with the transistors' for the sam
      - Transistors, extracted blocks (ns)
      - Error
    * - tt
-     - 2.219
-     - 2.121
-     - 4.63%
+     - 2.278
+     - 2.191
+     - 3.98%
    * - ss
-     - 3.399
-     - 3.347
-     - 1.54%
+     - 3.489
+     - 3.460
+     - 0.84%
    * - ff
-     - 1.716
-     - 1.621
-     - 5.86%
+     - 1.761
+     - 1.672
+     - 5.29%
    * - sf
-     - 2.888
-     - 2.805
-     - 2.94%
+     - 2.967
+     - 2.901
+     - 2.26%
    * - fs
-     - 2.752
-     - 2.618
-     - 5.11%
+     - 2.821
+     - 2.701
+     - 4.46%
 
 .. image:: access_corners.png
    :width: 80%
@@ -211,7 +211,7 @@ sign-off run). All four stay under 4 ns, the stretch goal, at every corner.
    :width: 80%
 
 Each dot is one mismatch sample of the sense bench in the sign-off run, extracted blocks. The
-smallest SN-high margin is 369.4 mV (sf, sample 5) and the smallest SN-low margin 517.6 mV
+smallest SN-high margin is 371.0 mV (sf, sample 5) and the smallest SN-low margin 517.6 mV
 (fs, sample 3), against 150 mV.
 
 Power and standby
@@ -422,7 +422,9 @@ figures (address buffer and decoder delay, PRE_N width, the string's on-resistan
 position, bitline, mux and sense-node capacitance, keeper, precharge and margin pull-up
 currents, the first inverter's trip point and delay). The model bench simulates each block at
 the corner in the same run as the transistor access time, and the two agree within 6% at
-every corner (1.54% at ss to 5.86% at ff, sign-off run).
+every corner (0.84% at ss to 5.29% at ff, sign-off run, on the model's worst step). Over every
+step of the model bench whose last output rises in both, the model is 3.0% (sf) to 10.7% (fs)
+off, and the selector of the worst steps keeps every case within that error of the worst.
 ``make model-sweep`` tabulates the model against corner, string position and mismatch.
 
 .. image:: model_access_position.png

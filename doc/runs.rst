@@ -16,10 +16,12 @@ The sign-off figures come from ``make check`` in ``.ci/run`` on a clean clone wi
 on 2026-12-25 (the run that the datasheet and the README name), which runs ``signoff run`` on
 the nine configurations: ``rom.toml`` on six cores beside two lanes that take
 ``rimstone_rom.toml`` and the seven blocks' own in turn on one core each. All nine ended SIGNOFF
-PASS, and ``signoff/pending`` holds the 32-cell string alone. That run (attempt 6 of the CPU
-budget, below) took 1691 s of wall time and 11,577 s (192 minutes) of CPU, and its figures are
-the same in every row as those of attempt 5, which ran every configuration on every core at once,
-and of the run on the final code commit after it (1502 s, 173 minutes).
+PASS, and ``signoff/pending`` holds the 32-cell string alone. That run, after the worst steps
+were chosen from the code file and rom_margin's replica from the code (Worst steps from the code
+file, below, and ``doc/product_codes.rst``), took 1384 s of wall time and 9,387 s (156 minutes)
+of CPU. Before those changes, attempt 6 of the CPU budget (below) took 1691 s and 192 minutes,
+with the same figures as attempt 5 and as the run on that final code commit (1502 s, 173
+minutes).
 Every drawn block is simulated with its parallel fingers joined (The merged fingers, below);
 the three clean-clone runs before that, on Magic's netlists, gave the figures of that section's
 table, each the same as the others.
@@ -54,54 +56,54 @@ the run's values) holds every bound row at every corner. The figures that it doe
      - ff
      - sf
      - fs
-   * - Access time, ns (limit 6, stretch 4), extracted blocks, worst-case deck
-     - 2.193
-     - 3.463
+   * - Access time, ns (limit 6, stretch 4), extracted blocks, the access list chosen from the code file
+     - 2.194
+     - 3.461
      - 1.675
      - 2.903
      - 2.706
-   * - Access time, ns, extracted macro, bit 1 lone bypass (rimstone_rom.toml)
+   * - Access time, ns, extracted macro, the block list (bit 1 lone bypass, rimstone_rom.toml)
      - 2.241
      - 3.538
      - 1.708
      - 2.955
      - 2.775
-   * - Margin-mode rise of the worst SN-low level, mV (at least 100)
-     - 152.7
-     - 123.3
-     - 201.9
-     - 145.3
-     - 123.1
-   * - Model access time, ns (model bench, worst step 14 to 15)
-     - 2.219
-     - 3.399
-     - 1.716
-     - 2.888
-     - 2.752
+   * - Margin-mode rise of the worst SN-low level, mV (at least 100), the margin list
+     - 277.0
+     - 339.3
+     - 343.1
+     - 321.8
+     - 235.0
+   * - Model access time, ns (model bench, worst step 49 to 48)
+     - 2.278
+     - 3.489
+     - 1.761
+     - 2.967
+     - 2.821
    * - Transistor access time of that step, ns (same run)
-     - 2.121
-     - 3.347
-     - 1.621
-     - 2.805
-     - 2.618
+     - 2.191
+     - 3.460
+     - 1.672
+     - 2.901
+     - 2.701
    * - Droop of VDD_BIST, mV (our own row, at most 30)
      - 21.15
      - 15.81
      - 26.00
      - 18.40
      - 17.47
-   * - Access time of the configurations of rom_core, rom_sense, rom_rowdec, rom_atd, rom_addrbuf and rom_addrbuf_row, ns (their cut decks)
+   * - Access time of the configurations of rom_core, rom_sense, rom_rowdec, rom_atd, rom_addrbuf and rom_addrbuf_row, ns (the block and select lists)
      - 2.195
      - 3.463
      - 1.676
      - 2.903
      - 2.707
-   * - Margin shift of rom_margin's configuration, mV (one step)
-     - 152.7
-     - 123.4
-     - 201.9
-     - 145.3
-     - 123.1
+   * - Margin shift of rom_margin's configuration, mV (the block list)
+     - 277.3
+     - 357.0
+     - 343.2
+     - 328.9
+     - 236.4
 
 Supply power at tt over the 64-word read was 126.6 uW against 600 uW. Standby current at ff,
 1.32 V, 85 C, with CLK running and TEST low, was 1.083 uA on the extracted blocks and 1.087 uA
@@ -1285,4 +1287,12 @@ time of the same work by 29% (attempts 3 and 5, above) and 39% (two runs an hour
 one run to the next, so a run on a slow hour may cross it again. ``make check`` takes its core
 count from ``nproc`` (``CHECK_CORES``) and gives rom.toml all but two, so on a smaller machine
 it still runs no more simulations than cores.
+
+With the worst steps chosen from the code file, the model bench plays the fourteen periphery
+steps and then the access list, 28 cycles in place of 14, and took about 3.6 minutes a corner
+in place of 2.5. The clean-clone run of the qualification code on the final commit took 1384 s of
+wall time and 9,387 s (156 minutes) of CPU, all nine SIGNOFF PASS. ``make check`` on the random
+product code (``doc/product_codes.rst``), in a clone of the same code after ``make core``, took
+1757 s and 11,872 s (197 minutes). Its benches ran slower on that code, or in that hour, and
+that run's margin under the 200-minute bound is 1.5%.
 

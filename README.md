@@ -40,16 +40,17 @@ the worst of tt, ss, ff, sf and fs unless a corner is named, and `doc/runs.rst` 
 | Access time, address to data | at most 6 ns | 3.54 ns, met | extracted macro | ss |
 | Access time, stretch goal | at most 4 ns | 3.54 ns, met | extracted macro | ss |
 | Standby current, self-test logic included | at most 2 uA at ff | 1.087 uA, met | extracted macro | ff |
-| Access time, worst-case deck of seven steps | at most 6 ns | 3.46 ns, met | extracted blocks | ss |
+| Access time, the access list chosen from the code file | at most 6 ns | 3.46 ns, met | extracted blocks | ss |
 | 64 words at 100 MHz, normal mode | 0 bit errors | 0, met | extracted blocks | every corner |
 | 64 words at 100 MHz, margin mode | 0 bit errors | 0, met | extracted blocks | every corner |
-| SN-high level above trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 369.4 mV, met | extracted blocks | sf |
+| SN-high level above trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 371.0 mV, met | extracted blocks | sf |
 | SN-low level below trip point at 6 ns, 10 mismatch samples a corner | at least 150 mV | 517.6 mV, met | extracted blocks | fs |
-| Margin-mode rise of the worst SN-low level | at least 100 mV | 123.1 mV, met | extracted blocks | fs |
+| Margin-mode rise of the worst SN-low level | at least 100 mV | 235.0 mV, met | extracted blocks | fs |
 | Average supply power, 100 MHz random addresses | at most 0.6 mW at tt | 0.127 mW, met | extracted blocks | tt |
 | Standby current, self-test logic included | at most 2 uA at ff | 1.083 uA, met | extracted blocks | ff |
 | Read after a 1 ns address skew and 0.2 ns and 0.5 ns pulses on A0 (our own row) | 0 bit errors | 0, met | extracted blocks | every corner |
-| Model access time against transistors | within 15% | 5.86%, met | model and extracted blocks | ff |
+| Model access time against transistors | within 15% | 5.29%, met | model and extracted blocks | ff |
+| Chosen cases that the played lists miss (our own row, selection_stale) | 0 | 0, met | model | every corner |
 | Self-test on the transistor-level macro, from power-up with A at 0, DONE and PASS at 0 after TEST falls | 0 failures | 0, met | extracted blocks | every corner |
 | Self-test woken behind its header, BA from 63 to 0 and on (our own row) | 0 wrong steps | 0, met | routed self-test | every corner |
 | Droop of VDD_BIST while the self-test runs (our own row) | at most 30 mV | 26.0 mV, met | routed self-test | ff |
@@ -60,7 +61,7 @@ the worst of tt, ss, ff, sf and fs unless a corner is named, and `doc/runs.rst` 
 | Largest distance from N+ to a substrate tie (LU.b), every drawn block and the macro | at most 20 um | 10.30 um, met | layout | rom_rowdec |
 | Spacing beside wide lines, every drawn block and the macro | 0 violations | 0, met | layout | |
 | Access time in the configurations of rom_core, rom_sense, rom_rowdec, rom_atd, rom_addrbuf and rom_addrbuf_row | at most 6 ns | 3.46 ns, met | extracted blocks | ss |
-| Margin shift in the configuration of rom_margin | at least 100 mV | 123.1 mV, met | extracted blocks | fs |
+| Margin shift in the configuration of rom_margin | at least 100 mV | 236.4 mV, met | extracted blocks | fs |
 | DRC (kit KLayout deck) and LVS (netgen) of every drawn block and of the whole macro | clean, match | clean, match | layout | |
 | LEF of the macro: size, every pin on its own net's metal, all metal under a pin or an obstruction | pass | pass, 18 pins | layout | |
 
@@ -75,10 +76,9 @@ self-test with its supply header 6,045 um2, a third of the macro; the datasheet'
 has each block. The planted faults (a slow precharge stretch drawn and typed in the ATD, a
 margin pull-up typed and drawn at the keeper's width, a cell drawn against the code file and a
 wrong MISR tap) are each caught by the row they aim at. `signoff/pending` holds the 32-cell
-string alone, which misses the access time at ss. The CI run above took 192 CPU-minutes in 28
-minutes of wall time, and two more with the same figures, the last on the final code commit,
-173 minutes in 25 and 159 in 23, inside the budget of under 200 minutes, after three runs of 209 to 226 minutes on the same
-machine (`doc/runs.rst`, CPU budget).
+string alone, which misses the access time at ss. The CI run above, after the worst steps were
+chosen from the code file and the margin replica from the code, took 156 CPU-minutes in 23
+minutes of wall time, inside the budget of under 200 minutes (`doc/runs.rst`, CPU budget).
 
 ## Using the macro
 
