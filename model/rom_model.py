@@ -235,7 +235,6 @@ class RomModel:
         old = (self.words[step.previous] >> bit) & 1
         string = string_of(bit, step.address, self.cells)
         row, old_row = step.address % self.cells, step.previous % self.cells
-        same_string = string == string_of(bit, step.previous, self.cells)
         rows, cells_ohm = self.string_cells(self.strings[string])
         blocked_at = rows.index(old_row) if old_row in rows else None
         if charged is None:
