@@ -1294,5 +1294,8 @@ in place of 2.5. The clean-clone run of the qualification code on the final comm
 wall time and 9,387 s (156 minutes) of CPU, all nine SIGNOFF PASS. ``make check`` on the random
 product code (``doc/product_codes.rst``), in a clone of the same code after ``make core``, took
 1757 s and 11,872 s (197 minutes). Its benches ran slower on that code, or in that hour, and
-that run's margin under the 200-minute bound is 1.5%.
+that run's margin under the 200-minute bound is 1.5%. One more clean-clone run of the
+qualification code on the final commit (after a doc-only stimulus change of the waveform plot,
+outside CI, and one unused variable taken out of the model) gave every figure of every
+configuration the same, all nine SIGNOFF PASS, in 1279 s and 8,635 s (143 minutes).
 

@@ -78,7 +78,8 @@ margin pull-up typed and drawn at the keeper's width, a cell drawn against the c
 wrong MISR tap) are each caught by the row they aim at. `signoff/pending` holds the 32-cell
 string alone, which misses the access time at ss. The CI run above, after the worst steps were
 chosen from the code file and the margin replica from the code, took 156 CPU-minutes in 23
-minutes of wall time, inside the budget of under 200 minutes (`doc/runs.rst`, CPU budget).
+minutes of wall time, and one more on the final commit, with every figure the same, 143 in 21,
+inside the budget of under 200 minutes (`doc/runs.rst`, CPU budget).
 
 ## Using the macro
 
