@@ -27,10 +27,10 @@ build/requirements.stamp: requirements.txt
 	@mkdir -p $(@D)
 	@touch $@
 
-build/cells/rom_core.spice: $(CODE) cells/gen_rom_core.py rimstone/codefile.py
+build/cells/rom_core.spice: $(CODE) cells/gen_rom_core.py layout/drawing.py rimstone/codefile.py | build/requirements.stamp
 	$(PYTHON) cells/gen_rom_core.py --no-wire-loads --code $(CODE) --out $@
 
-build/cells/rom_margin.spice: $(CODE) cells/gen_rom_margin.py cells/gen_rom_core.py rimstone/codefile.py
+build/cells/rom_margin.spice: $(CODE) cells/gen_rom_margin.py cells/gen_rom_core.py layout/drawing.py rimstone/codefile.py | build/requirements.stamp
 	$(PYTHON) cells/gen_rom_margin.py --code $(CODE) --out $@
 
 build/gds/rom_core.gds: layout/rom_core.py layout/drawing.py $(CODE) rimstone/codefile.py | build/requirements.stamp
@@ -188,7 +188,7 @@ glitch-sweep: build build/stimulus/glitch_sweep.inc
 	signoff sim benches/extra.toml glitch_sweep --corner ss --out build/glitch_sweep -j 1
 
 # 32-cell strings through the same sense path, outside CI
-build/cells/rom_core32.spice: tests/cases/string32.hex cells/gen_rom_core.py rimstone/codefile.py
+build/cells/rom_core32.spice: tests/cases/string32.hex cells/gen_rom_core.py layout/drawing.py rimstone/codefile.py | build/requirements.stamp
 	$(PYTHON) cells/gen_rom_core.py --cells 32 --code $< --out $@
 
 string32: build/cells/rom_core32.spice

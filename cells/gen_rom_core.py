@@ -8,10 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from layout.drawing import CELL_L, CELL_W  # noqa: E402
 from rimstone.codefile import BITS, CELLS, CodeFileError, read_code, string_contents, words_for  # noqa: E402
 
-CELL_W = 0.8      # um, sets the string current
-CELL_L = 0.13
 GATE_W = 1.0      # um, both devices of a mux transmission gate
 SHARED = 0.20     # um, uncontacted diffusion between two cells
 CONTACTED = 0.34  # um, contacted diffusion

@@ -9,6 +9,10 @@ ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, PSD, NWELL = (1, 0), (5, 0), (6, 0),
 NSD, VIA2, METAL3 = (7, 0), (29, 0), (30, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
+# ROM cell, one size for the core, rom_margin's replica string and rom_atd's dummy word line
+CELL_W = 0.80         # sets the string current
+CELL_L = 0.13
+
 # A fixed date, so two builds of the same drawing are byte-identical.
 TIMESTAMP = datetime.datetime(2026, 1, 1)
 

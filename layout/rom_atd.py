@@ -6,9 +6,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import ACTIV, GATPOLY, METAL1, METAL2, NWELL, PSD, Drawing, write_gds  # noqa: E402
+from drawing import ACTIV, CELL_W, GATPOLY, METAL1, METAL2, NWELL, PSD, Drawing, write_gds  # noqa: E402
 from rom_core import LEFT as CORE_LEFT, RIGHT as CORE_RIGHT  # noqa: E402
-from rom_core import CELL_W, PAD, WORD_LINE, draw_cell_gate, string_x  # noqa: E402
+from rom_core import PAD, WORD_LINE, draw_cell_gate, string_x  # noqa: E402
 from rom_sense import draw_strip, top_aligned  # noqa: E402
 
 SUPPLIES = ("VDD", "VSS")

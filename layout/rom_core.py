@@ -13,13 +13,11 @@ sys.path.insert(0, str(ROOT))
 from rimstone.codefile import BITS, CELLS, STRINGS, CodeFileError, read_code, string_contents  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import ACTIV, GATPOLY, METAL1, METAL2, NWELL, PSD, Drawing, write_gds  # noqa: E402
+from drawing import ACTIV, CELL_L, CELL_W, GATPOLY, METAL1, METAL2, NWELL, PSD, Drawing, write_gds  # noqa: E402
 
 # array
 CELL_PITCH = 0.50     # word line pitch, so gate pads of neighbouring rows keep Gat.b
 STRING_PITCH = 1.60   # a gate pad and the next string's end cap fit between two strings
-CELL_W = 0.80         # as the schematic, sets the string current
-CELL_L = 0.13
 END_CAP = 0.18
 PAD = 0.30            # GatPoly around a 0.16 contact
 PAD_GAP = 0.10        # Activ edge to gate pad, keeps the contact 0.17 from Activ (Cnt.e)

@@ -11,9 +11,9 @@ sys.path.insert(0, str(ROOT))
 from rimstone.codefile import CELLS, CodeFileError, read_code, replica_bits  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import ACTIV, GATPOLY, METAL1, METAL2, NWELL, PSD, Drawing, write_gds  # noqa: E402
+from drawing import ACTIV, CELL_L, CELL_W, GATPOLY, METAL1, METAL2, NWELL, PSD, Drawing, write_gds  # noqa: E402
 from rom_core import (  # noqa: E402
-    CELL_L, CELL_PITCH, CELL_W, CONTACT_STEP, END_CAP, GATE_W, PAD, PAD_GAP, SELECT_LINE, SELECT_Y, STRIP_N1,
+    CELL_PITCH, CONTACT_STEP, END_CAP, GATE_W, PAD, PAD_GAP, SELECT_LINE, SELECT_Y, STRIP_N1,
     STRIP_P1, TOP_RAIL, TOP_TIE_Y, VDD_Y, WORD_LINE, draw_strip, draw_string)
 
 # replica string, drawn as a core string from the code file

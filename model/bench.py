@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from layout.drawing import CELL_L, CELL_W  # noqa: E402
 from model import rom_model, steps as selection  # noqa: E402
 from rimstone.codefile import CodeFileError, read_code  # noqa: E402
 from rimstone.measure import MeasureError, Waveform, access_times  # noqa: E402
@@ -22,7 +23,7 @@ CODE_FILE = "rom/code.hex"
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MISMATCH_SEED = 1
 MISMATCH_COPIES = 16
-CELL = "sg13_lv_nmos w=0.8u l=0.13u"
+CELL = f"sg13_lv_nmos w={CELL_W}u l={CELL_L}u"
 GATE_TIMES_NS = {"release": 3.0, "block": 9.0, "precharge": 10.0, "stop": 16.0}
 
 
@@ -45,8 +46,9 @@ def chain_subcircuit(cells):
         gate = "gate" if index == cells - 1 else "vdd"
         drain_length = 0.34 if index == 0 else 0.2
         source_length = 0.34 if index == cells - 1 else 0.2
-        lines.append(f"XC{index} {drain} {gate} {source} vss {CELL} as={0.8 * source_length:.4g}p "
-                     f"ad={0.8 * drain_length:.4g}p ps={2 * (0.8 + source_length):.4g}u pd={2 * (0.8 + drain_length):.4g}u")
+        lines.append(f"XC{index} {drain} {gate} {source} vss {CELL} as={CELL_W * source_length:.4g}p "
+                     f"ad={CELL_W * drain_length:.4g}p ps={2 * (CELL_W + source_length):.4g}u "
+                     f"pd={2 * (CELL_W + drain_length):.4g}u")
     lines.append(".ends")
     return "\n".join(lines)
 

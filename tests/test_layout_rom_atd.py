@@ -80,3 +80,12 @@ def test_two_builds_are_byte_identical(tmp_path):
     for out in outs:
         build(out)
     assert outs[0].read_bytes() == outs[1].read_bytes()
+
+
+def test_dummy_word_line_cells_are_the_core_cell():
+    from drawing import CELL_L, CELL_W
+    cells = [line.split() for line in (ROOT / "cells" / "rom_atd.spice").read_text().splitlines()
+             if line.startswith("XMNcell")]
+    assert len(cells) == 16
+    for fields in cells:
+        assert f"w={CELL_W:g}u" in fields and f"l={CELL_L:g}u" in fields
