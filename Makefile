@@ -17,7 +17,7 @@ all: build
 
 DRAWN = rom_core rom_sense rom_margin rom_rowdec rom_atd rom_addrbuf rom_addrbuf_row
 
-build: build/requirements.stamp build/cells/rom_core.spice build/cells/rom_margin.spice $(CASE_LISTS) $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice) $(DRAWN:%=build/merged/%.spice) \
+build: build/requirements.stamp build/cells/rom_core.spice build/cells/rom_margin.spice build/cells/rom_core32.spice $(CASE_LISTS) $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice) $(DRAWN:%=build/merged/%.spice) \
 	build/rtl/rom_bist_signature_pkg.sv $(STIMULUS) build/bist/rom_bist.vvp build/cells/rom_bist.spice \
 	build/gds/rimstone_rom.gds build/lef/rimstone_rom.lef build/cells/rimstone_rom_lvs.spice
 
@@ -187,14 +187,13 @@ replica-sweep:
 glitch-sweep: build build/stimulus/glitch_sweep.inc
 	signoff sim benches/extra.toml glitch_sweep --corner ss --out build/glitch_sweep -j 1
 
-# 32-cell strings through the same sense path, outside CI
+# the 32-cell core of the string32 bench, and that bench with 20 fixed-seed mismatch samples at ss,
+# sf and fs, outside CI
 build/cells/rom_core32.spice: tests/cases/string32.hex cells/gen_rom_core.py layout/drawing.py rimstone/codefile.py | build/requirements.stamp
 	$(PYTHON) cells/gen_rom_core.py --cells 32 --code $< --out $@
 
-string32: build/cells/rom_core32.spice
-	@for corner in ss sf; do \
-	  signoff sim benches/extra.toml string32 --corner $$corner --out build/string32/$$corner -j 1 || exit 1; \
-	done
+string32: build
+	signoff sim signoff/rom.toml string32 --corner ss,sf,fs --samples 20 --out build/string32 -j $(JOBS)
 
 # needs the klayout module, which only $PYTHON_EXE has
 rules: $(MACRO_BLOCKS) build/gds/rimstone_rom.gds

@@ -3,6 +3,8 @@ rimstone-rom 32-cell string, worst SN-low and SN-high reads through the same sen
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/ba_hold.inc
 .csparam supply={vdd}
+.csparam trip_from={0.25*vdd}
+.csparam trip_to={0.75*vdd}
 Vmargin margin_source 0 0
 Vclk clk_source 0 0
 
@@ -63,126 +65,36 @@ CA3C a3c 0 8f
 CPRE pre_n 0 10f
 CPB pb 0 8f
 
-* trip-point ladder: spare rom_sense copies with SN held at 0.400 to 0.760 of the supply
-* A DC sweep of the whole bench stalled in source stepping at ss, and a slow SN ramp lagged the
-* first inverter by up to 50 mV there. With no mismatch in this bench every rom_sense has the
-* same trip point, so we read the settled ladder at the end and interpolate.
-Vprobe0 sn_probe0 0 {0.400*vdd}
-XPROBE0 sn_probe0 vdd 0 vdd d_probe0 vdd 0 rom_sense
-Vprobe1 sn_probe1 0 {0.415*vdd}
-XPROBE1 sn_probe1 vdd 0 vdd d_probe1 vdd 0 rom_sense
-Vprobe2 sn_probe2 0 {0.430*vdd}
-XPROBE2 sn_probe2 vdd 0 vdd d_probe2 vdd 0 rom_sense
-Vprobe3 sn_probe3 0 {0.445*vdd}
-XPROBE3 sn_probe3 vdd 0 vdd d_probe3 vdd 0 rom_sense
-Vprobe4 sn_probe4 0 {0.460*vdd}
-XPROBE4 sn_probe4 vdd 0 vdd d_probe4 vdd 0 rom_sense
-Vprobe5 sn_probe5 0 {0.475*vdd}
-XPROBE5 sn_probe5 vdd 0 vdd d_probe5 vdd 0 rom_sense
-Vprobe6 sn_probe6 0 {0.490*vdd}
-XPROBE6 sn_probe6 vdd 0 vdd d_probe6 vdd 0 rom_sense
-Vprobe7 sn_probe7 0 {0.505*vdd}
-XPROBE7 sn_probe7 vdd 0 vdd d_probe7 vdd 0 rom_sense
-Vprobe8 sn_probe8 0 {0.520*vdd}
-XPROBE8 sn_probe8 vdd 0 vdd d_probe8 vdd 0 rom_sense
-Vprobe9 sn_probe9 0 {0.535*vdd}
-XPROBE9 sn_probe9 vdd 0 vdd d_probe9 vdd 0 rom_sense
-Vprobe10 sn_probe10 0 {0.550*vdd}
-XPROBE10 sn_probe10 vdd 0 vdd d_probe10 vdd 0 rom_sense
-Vprobe11 sn_probe11 0 {0.565*vdd}
-XPROBE11 sn_probe11 vdd 0 vdd d_probe11 vdd 0 rom_sense
-Vprobe12 sn_probe12 0 {0.580*vdd}
-XPROBE12 sn_probe12 vdd 0 vdd d_probe12 vdd 0 rom_sense
-Vprobe13 sn_probe13 0 {0.595*vdd}
-XPROBE13 sn_probe13 vdd 0 vdd d_probe13 vdd 0 rom_sense
-Vprobe14 sn_probe14 0 {0.610*vdd}
-XPROBE14 sn_probe14 vdd 0 vdd d_probe14 vdd 0 rom_sense
-Vprobe15 sn_probe15 0 {0.625*vdd}
-XPROBE15 sn_probe15 vdd 0 vdd d_probe15 vdd 0 rom_sense
-Vprobe16 sn_probe16 0 {0.640*vdd}
-XPROBE16 sn_probe16 vdd 0 vdd d_probe16 vdd 0 rom_sense
-Vprobe17 sn_probe17 0 {0.655*vdd}
-XPROBE17 sn_probe17 vdd 0 vdd d_probe17 vdd 0 rom_sense
-Vprobe18 sn_probe18 0 {0.670*vdd}
-XPROBE18 sn_probe18 vdd 0 vdd d_probe18 vdd 0 rom_sense
-Vprobe19 sn_probe19 0 {0.685*vdd}
-XPROBE19 sn_probe19 vdd 0 vdd d_probe19 vdd 0 rom_sense
-Vprobe20 sn_probe20 0 {0.700*vdd}
-XPROBE20 sn_probe20 vdd 0 vdd d_probe20 vdd 0 rom_sense
-Vprobe21 sn_probe21 0 {0.715*vdd}
-XPROBE21 sn_probe21 vdd 0 vdd d_probe21 vdd 0 rom_sense
-Vprobe22 sn_probe22 0 {0.730*vdd}
-XPROBE22 sn_probe22 vdd 0 vdd d_probe22 vdd 0 rom_sense
-Vprobe23 sn_probe23 0 {0.745*vdd}
-XPROBE23 sn_probe23 vdd 0 vdd d_probe23 vdd 0 rom_sense
-Vprobe24 sn_probe24 0 {0.760*vdd}
-XPROBE24 sn_probe24 vdd 0 vdd d_probe24 vdd 0 rom_sense
+* trip-point probe, open during the transient and 1 ohm for the sweep afterwards
+Vtrip trip 0 0
+RT0 sn0 trip 1e12
+RT1 sn1 trip 1e12
+RT2 sn2 trip 1e12
+RT3 sn3 trip 1e12
 
 .options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
-save v(a0) v(d0) v(sn0)
-save v(xprobe0.stage1) v(xprobe1.stage1) v(xprobe2.stage1) v(xprobe3.stage1) v(xprobe4.stage1) v(xprobe5.stage1) v(xprobe6.stage1) v(xprobe7.stage1) v(xprobe8.stage1) v(xprobe9.stage1) v(xprobe10.stage1) v(xprobe11.stage1) v(xprobe12.stage1) v(xprobe13.stage1) v(xprobe14.stage1) v(xprobe15.stage1) v(xprobe16.stage1) v(xprobe17.stage1) v(xprobe18.stage1) v(xprobe19.stage1) v(xprobe20.stage1) v(xprobe21.stage1) v(xprobe22.stage1) v(xprobe23.stage1) v(xprobe24.stage1)
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(a0) v(d0) v(d1) v(d2) v(d3) v(sn0) v(sn1) v(sn2) v(sn3) v(xs0.stage1) v(xs1.stage1) v(xs2.stage1) v(xs3.stage1)
 tran 10p 50n 0 50p
-let half = supply/2
+wrdata string32.txt v(a0) v(d0) v(d1) v(d2) v(d3) v(sn0) v(sn1) v(sn2) v(sn3)
 
-* string of 31 transistors, selected bypass at WL31, D rises
-meas tran edge_low when v(a0)=$&half rise=1 td=15n
-meas tran data_low when v(d0)=$&half rise=1 td=20n
-let sample_low = edge_low + 6n
-meas tran sn_low find v(sn0) at=$&sample_low
-meas tran d_low find v(d0) at=29.8n
-
-* same string blocked at WL31 after it discharged, D falls
-meas tran edge_high when v(a0)=$&half rise=1 td=35n
-meas tran data_high when v(d0)=$&half fall=last
-let sample_high = edge_high + 6n
-meas tran sn_high find v(sn0) at=$&sample_high
-meas tran d_high find v(d0) at=49.8n
-let t_access_low_ns = (data_low - edge_low)*1e9
-let t_access_high_ns = (data_high - edge_high)*1e9
-let t_access_ns = t_access_low_ns
-if t_access_high_ns > t_access_low_ns
-  let t_access_ns = t_access_high_ns
-end
-let sn_low_mv = sn_low*1e3
-let sn_high_mv = sn_high*1e3
-let d_low_end_mv = d_low*1e3
-let d_high_end_mv = d_high*1e3
-echo "t_access_low_ns = $&t_access_low_ns"
-echo "t_access_high_ns = $&t_access_high_ns"
-echo "t_access_ns = $&t_access_ns"
-echo "sn_low_mv = $&sn_low_mv"
-echo "sn_high_mv = $&sn_high_mv"
-echo "d_low_end_mv = $&d_low_end_mv"
-echo "d_high_end_mv = $&d_high_end_mv"
-
-* first inverter's trip point, between the two rungs where its output crosses its input
-let low = 0.4*supply
-let rung = 0.015*supply
-let trip_point = -1
-let last = -1
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
-  let stage = v(xprobe{$k}.stage1)
-  let now = stage[length(stage) - 1] - (low + $k*rung)
-  if trip_point < 0
-    if last > 0
-      if now <= 0
-        let trip_point = low + ($k - 1 + last/(last - now))*rung
-      end
-    end
-  end
-  let last = now
-end
-if trip_point < 0
-  echo "string32: the trip point lies outside the probe ladder"
-  quit 1
-end
-let trip_mv = trip_point*1e3
-let sn_low_margin_mv = trip_mv - sn_low_mv
-let sn_high_margin_mv = sn_high_mv - trip_mv
-echo "trip_mv = $&trip_mv"
-echo "sn_low_margin_mv = $&sn_low_margin_mv"
-echo "sn_high_margin_mv = $&sn_high_margin_mv"
+* each first inverter's trip point, swept as in the sense bench, with the supplies held flat
+alter @vdd[pwl] = [ 0 $&supply 2n $&supply ]
+alter @vbench[pwl] = [ 0 $&supply 2n $&supply ]
+alter RT0 1
+alter RT1 1
+alter RT2 1
+alter RT3 1
+option rshunt=1e12
+dc Vtrip $&trip_from $&trip_to 2m
+let inv0 = v(xs0.stage1)
+let inv1 = v(xs1.stage1)
+let inv2 = v(xs2.stage1)
+let inv3 = v(xs3.stage1)
+let supply_dc = v(vdd)
+wrdata trip.txt inv0 inv1 inv2 inv3 supply_dc
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Measures of the read, access, sense, margin, glitch, selftest and wake benches, taken from their wrdata files."""
+"""Measures of the read, access, sense, margin, glitch, selftest, wake and string32 benches, taken from their wrdata files."""
 
 import argparse
 import os
@@ -380,9 +380,44 @@ def wake_supply(waveform, vdd):
     return settled[0] - test_rise, max(running)
 
 
+# the 32-cell bench's two measured reads: when their address source starts to move, and the data
+# that every bit reads (word 31 conducts behind 31 transistors, word 63 is blocked at WL31)
+STRING32_READS = (("SN low", 20e-9, 1), ("SN high", 40e-9, 0))
+
+
+def string32_figures(waveform, trips, vdd):
+    """Access time and the worst SN-low and SN-high margins over the four bits of the 32-cell bench,
+    in seconds and volts, with a line for each bit of each read. The access runs from A0 at half
+    supply to the last data crossing in the read's cycle, the levels are taken 6 ns after the
+    address source starts to move, and each bit must read its word at the end of the cycle."""
+    access, low, high, report = [], [], [], []
+    for name, start, data in STRING32_READS:
+        stop = start + PERIOD
+        edges = waveform.crossings("v(a0)", vdd / 2, start, stop)
+        if not edges:
+            raise MeasureError(f"{name} read: A0 never crossed half supply")
+        bits = data_bits(waveform, start + SAMPLE, vdd)
+        if bits != [data] * BITS:
+            raise MeasureError(f"{name} read: D read {bits} at the end of the cycle, {data} expected on every bit")
+        for bit in range(BITS):
+            moves = waveform.crossings(f"v(d{bit})", vdd / 2, edges[0], stop)
+            level = waveform.at(f"v(sn{bit})", start + SENSE_AT)
+            margin = trips[bit] - level if data else level - trips[bit]
+            (low if data else high).append(margin)
+            if moves:
+                access.append(moves[-1] - edges[0])
+            shown = f"D at {(moves[-1] - edges[0]) * 1e9:.3f} ns" if moves else "D does not move"
+            report.append(f"{name} read, bit {bit}: {shown}, SN {level * 1e3:.1f} mV, "
+                          f"{margin * 1e3:.1f} mV from its trip point")
+    if not access:
+        raise MeasureError("no data output moved in either read")
+    return max(access), min(low), min(high), report
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["read", "access", "sense", "margin", "glitch", "glitch-sweep", "selftest", "wake"])
+    parser.add_argument("bench", choices=["read", "access", "sense", "margin", "glitch", "glitch-sweep", "selftest", "wake",
+                                          "string32"])
     parser.add_argument("case_file", nargs="?")
     parser.add_argument("--code", default="rom/code.hex")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -409,6 +444,15 @@ def main(argv=None):
             print(f"VDD_BIST within 2% of VDD {settle * 1e9:.2f} ns after TEST")
             print(f"ba_steps_wrong = {wrong_steps}")
             print(f"droop_mv = {droop * 1e3:.2f}")
+            return 0
+        if args.bench == "string32":
+            trips = trip_points(Waveform(folder / "trip.txt", scale="v-sweep"), args.vdd)
+            access, low, high, report = string32_figures(Waveform(folder / "string32.txt"), trips, args.vdd)
+            print("trip points: " + " ".join(f"{trip * 1e3:.1f} mV" for trip in trips))
+            print("\n".join(report))
+            print(f"t_access_ns = {access * 1e9:.4f}")
+            print(f"sn_low_margin_mv = {low * 1e3:.2f}")
+            print(f"sn_high_margin_mv = {high * 1e3:.2f}")
             return 0
         if args.case_file is None:
             raise MeasureError(f"the {args.bench} bench needs its case file")

@@ -546,3 +546,76 @@ def test_wake_cli_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
     assert measure.main(["wake", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[-2:] == ["ba_steps_wrong = 0", "droop_mv = 25.00"]
+
+
+STRING32_COLUMNS = ["v(a0)"] + [f"v(d{bit})" for bit in range(4)] + [f"v(sn{bit})" for bit in range(4)]
+
+
+def string32_waveform(tmp_path, data_times, low_levels, high_levels, final=(1, 0)):
+    """The 32-cell bench: A0 rises at 20.1 ns and 40.1 ns, each D rises at its own time after the
+    first edge and falls after the second, and each SN holds its level from 1 ns after each edge."""
+    edges = (20.1e-9, 40.1e-9)
+    functions = [step_signal([(edges[0], VDD), (30.1e-9, 0.0), (edges[1], VDD)], 0.0)]
+    for bit in range(4):
+        rise, fall = (edges[index] + data_times[index][bit] for index in range(2))
+        functions.append(step_signal([(rise, VDD * final[0]), (fall, VDD * final[1])], 0.0))
+    for bit in range(4):
+        functions.append(step_signal([(edges[0] + 1e-9, low_levels[bit]), (30.5e-9, 0.0),
+                                      (edges[1] + 1e-9, high_levels[bit])], VDD))
+    return write_waveform(tmp_path / "string32.txt", STRING32_COLUMNS, functions, 50e-9, step=20e-12)
+
+
+def test_string32_takes_the_slowest_bit_and_each_bit_against_its_trip_point(tmp_path):
+    times = ([4.0e-9, 5.5e-9, 4.2e-9, 3.0e-9], [0.5e-9, 0.6e-9, 0.9e-9, 0.4e-9])
+    waveform = string32_waveform(tmp_path, times, [0.30, 0.35, 0.30, 0.30], [0.90, 0.90, 0.85, 0.90])
+    access, low, high, report = measure.string32_figures(waveform, [0.60, 0.62, 0.60, 0.70], VDD)
+    # the ramps cross half supply 25 ps after they start, 25 ps after A0 does
+    assert access == pytest.approx(5.5e-9, abs=5e-12)
+    assert low == pytest.approx(0.62 - 0.35, abs=1e-3)          # bit 1 against its own trip point
+    assert high == pytest.approx(0.90 - 0.70, abs=1e-3)         # bit 3 against its higher trip point
+    assert len(report) == 8
+
+
+@pytest.mark.parametrize("slow_read", [0, 1])
+def test_string32_access_worst_in_both_reads(tmp_path, slow_read):
+    times = [[1e-9] * 4, [1e-9] * 4]
+    times[slow_read][2] = 7e-9
+    waveform = string32_waveform(tmp_path, times, [0.3] * 4, [0.9] * 4)
+    access, _, _, _ = measure.string32_figures(waveform, [0.6] * 4, VDD)
+    assert access == pytest.approx(7e-9, abs=5e-12)
+
+
+def test_string32_levels_are_taken_six_ns_after_the_source(tmp_path):
+    # SN holds 0.30 V until 25.9 ns and 0.10 V after: the level read is the earlier one
+    times = ([1e-9] * 4, [1e-9] * 4)
+    waveform = string32_waveform(tmp_path, times, [0.3] * 4, [0.9] * 4)
+    values = [waveform.signal(name) for name in STRING32_COLUMNS]
+    late = [index for index, t in enumerate(waveform.time) if 25.95e-9 <= t < 30.1e-9]
+    for index in late:
+        values[5][index] = 0.10
+    rows = [" ".join(["time"] + STRING32_COLUMNS)]
+    rows += [" ".join(f"{column[index]:.6e}" for column in [waveform.time] + values) for index in range(len(waveform.time))]
+    (tmp_path / "string32.txt").write_text("\n".join(rows) + "\n")
+    _, low, _, _ = measure.string32_figures(Waveform(tmp_path / "string32.txt"), [0.6] * 4, VDD)
+    assert low == pytest.approx(0.3, abs=1e-3)
+
+
+def test_string32_wrong_word_at_the_end_of_the_cycle_fails(tmp_path):
+    times = ([1e-9] * 4, [1e-9] * 4)
+    waveform = string32_waveform(tmp_path, times, [0.3] * 4, [0.9] * 4, final=(1, 1))
+    with pytest.raises(MeasureError, match="SN high read"):
+        measure.string32_figures(waveform, [0.6] * 4, VDD)
+
+
+def test_string32_cli_prints_figures_and_fails_without_its_files(tmp_path, capsys):
+    times = ([4e-9] * 4, [0.5e-9] * 4)
+    string32_waveform(tmp_path, times, [0.3] * 4, [0.9] * 4)
+    assert measure.main(["string32", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 1
+    assert "trip.txt" in capsys.readouterr().err
+    functions = [lambda v: min(VDD, max(0.0, 1.8 - 2 * v))] * 4 + [lambda v: VDD]
+    write_waveform(tmp_path / "trip.txt", TRIP_COLUMNS, functions, 0.9, start=0.3, scale="v-sweep", step=2e-3)
+    assert measure.main(["string32", "--dir", str(tmp_path), "--vdd", str(VDD)]) == 0
+    out = capsys.readouterr().out
+    assert "t_access_ns = 4.0" in out
+    assert "sn_low_margin_mv = 300.00" in out
+    assert "sn_high_margin_mv = 300.00" in out
