@@ -16,8 +16,9 @@ RUN_CONFIGS = $(filter-out $(LIMITS),$(CONFIGS))
 all: build
 
 DRAWN = rom_core rom_sense rom_margin rom_rowdec rom_atd rom_addrbuf rom_addrbuf_row
+CORE32 = build/cells/rom_core32.spice build/gds/rom_core32.gds build/extracted/rom_core32.spice build/merged/rom_core32.spice
 
-build: build/requirements.stamp build/cells/rom_core.spice build/cells/rom_margin.spice build/cells/rom_core32.spice $(CASE_LISTS) $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice) $(DRAWN:%=build/merged/%.spice) \
+build: build/requirements.stamp build/cells/rom_core.spice build/cells/rom_margin.spice $(CORE32) $(CASE_LISTS) $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice) $(DRAWN:%=build/merged/%.spice) \
 	build/rtl/rom_bist_signature_pkg.sv $(STIMULUS) build/bist/rom_bist.vvp build/cells/rom_bist.spice \
 	build/gds/rimstone_rom.gds build/lef/rimstone_rom.lef build/cells/rimstone_rom_lvs.spice
 
@@ -187,16 +188,23 @@ replica-sweep:
 glitch-sweep: build build/stimulus/glitch_sweep.inc
 	signoff sim benches/extra.toml glitch_sweep --corner ss --out build/glitch_sweep -j 1
 
-# the 32-cell core of the string32 bench, and that bench with 20 fixed-seed mismatch samples at ss,
-# sf and fs, outside CI
+# the 32-cell core of the string32 bench, typed out, drawn and extracted as the 16-cell core is, from
+# its own code file
 build/cells/rom_core32.spice: tests/cases/string32.hex cells/gen_rom_core.py layout/drawing.py rimstone/codefile.py | build/requirements.stamp
-	$(PYTHON) cells/gen_rom_core.py --cells 32 --code $< --out $@
+	$(PYTHON) cells/gen_rom_core.py --cells 32 --no-wire-loads --code $< --out $@
 
+build/gds/rom_core32.gds: tests/cases/string32.hex layout/rom_core.py layout/drawing.py rimstone/codefile.py | build/requirements.stamp
+	$(PYTHON) layout/rom_core.py --cells 32 --code $< --out $@
+
+build/extracted/rom_core32.spice: build/gds/rom_core32.gds build/cells/rom_core32.spice layout/extract.toml
+	signoff extract layout/extract.toml rom_core32
+
+# the string32 bench with 20 fixed-seed mismatch samples at ss, sf and fs, outside CI
 string32: build
 	signoff sim signoff/rom.toml string32 --corner ss,sf,fs --samples 20 --out build/string32 -j $(JOBS)
 
 # needs the klayout module, which only $PYTHON_EXE has
-rules: $(MACRO_BLOCKS) build/gds/rimstone_rom.gds
+rules: $(MACRO_BLOCKS) build/gds/rom_core32.gds build/gds/rimstone_rom.gds
 	$(PYTHON_EXE) layout/rules.py $^
 
 .PHONY: logic flow

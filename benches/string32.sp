@@ -1,5 +1,4 @@
 rimstone-rom 32-cell string, worst SN-low and SN-high reads through the same sense path
-.include $ROOT/build/cells/rom_core32.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/ba_hold.inc
 .csparam supply={vdd}

@@ -10,7 +10,7 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rimstone.codefile import BITS, CELLS, STRINGS, CodeFileError, read_code, string_contents  # noqa: E402
+from rimstone.codefile import BITS, CELLS, STRINGS, CodeFileError, read_code, string_contents, words_for  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from drawing import ACTIV, CELL_L, CELL_W, GATPOLY, METAL1, METAL2, NWELL, PSD, Drawing, write_gds  # noqa: E402
@@ -23,7 +23,6 @@ PAD = 0.30            # GatPoly around a 0.16 contact
 PAD_GAP = 0.10        # Activ edge to gate pad, keeps the contact 0.17 from Activ (Cnt.e)
 WORD_LINE = 0.20
 BL_CONTACT_Y = -0.38
-VSS_CONTACT_Y = (CELLS - 1) * CELL_PITCH + 0.42
 
 # mux
 GATE_W = 1.00         # both devices of a transmission gate, as the schematic
@@ -47,6 +46,18 @@ BOTTOM = -12.00
 JOIN_X = {"A4T": -1.30, "A5T": -1.30, "A4C": -1.80, "A5C": -1.80}
 
 
+def vss_contact_y(cells):
+    return (cells - 1) * CELL_PITCH + 0.42
+
+
+def top_shift(cells):
+    """How far the string ends, the top ties and the top rail move up for a longer string."""
+    return (cells - CELLS) * CELL_PITCH
+
+
+VSS_CONTACT_Y = vss_contact_y(CELLS)
+
+
 def string_x(index):
     return index * STRING_PITCH
 
@@ -68,12 +79,13 @@ def draw_cell_gate(drawing, x, y, side):
 def draw_string(drawing, index, bits):
     x = string_x(index)
     half = CELL_W / 2
-    drawing.rect(ACTIV, x - half, BL_CONTACT_Y - 0.15, x + half, VSS_CONTACT_Y + 0.15)
+    vss_y = vss_contact_y(len(bits))
+    drawing.rect(ACTIV, x - half, BL_CONTACT_Y - 0.15, x + half, vss_y + 0.15)
 
     # bitline contact, then up to the mux in Metal2
     for dx in (-0.2, 0.2):
         drawing.contact(x + dx, BL_CONTACT_Y)
-        drawing.contact(x + dx, VSS_CONTACT_Y)
+        drawing.contact(x + dx, vss_y)
     drawing.rect(METAL1, x - 0.33, -0.76, x + 0.33, BL_CONTACT_Y + 0.08)
     drawing.via(x, -0.605)
 
@@ -136,11 +148,11 @@ def draw_mux(drawing, bit):
     drawing.label(METAL2, f"SN{bit}", centre, BOTTOM + 0.10)
 
 
-def draw_core(words, name="rom_core"):
+def draw_core(words, name="rom_core", cells=CELLS):
     drawing = Drawing(name)
-    for index, bits in enumerate(string_contents(words)):
+    for index, bits in enumerate(string_contents(words, cells)):
         draw_string(drawing, index, bits)
-    for cell in range(CELLS):
+    for cell in range(cells):
         y = word_line_y(cell)
         drawing.rect(METAL1, LEFT, y - WORD_LINE / 2, RIGHT, y + WORD_LINE / 2)
         drawing.label(METAL1, f"WL{cell}", LEFT + 0.20, y)
@@ -168,14 +180,16 @@ def draw_core(words, name="rom_core"):
     drawing.label(METAL1, "VDD", LEFT + 0.20, VDD_Y)
 
     # VSS: string ends and top ties, bottom ties, joined at the right edge
-    drawing.tie_row(LEFT, RIGHT, TOP_TIE_Y, TOP_RAIL)
+    shift = top_shift(cells)
+    top_rail = (TOP_RAIL[0] + shift, TOP_RAIL[1] + shift)
+    drawing.tie_row(LEFT, RIGHT, TOP_TIE_Y + shift, top_rail)
     drawing.tie_row(LEFT, RIGHT, BOTTOM_TIE_Y, BOTTOM_RAIL)
     join = RIGHT - 0.40
-    drawing.rect(METAL2, join - 0.15, BOTTOM_RAIL[0] + 0.105, join + 0.15, TOP_RAIL[0] + 0.845)
-    for rail in (TOP_RAIL, BOTTOM_RAIL):
+    drawing.rect(METAL2, join - 0.15, BOTTOM_RAIL[0] + 0.105, join + 0.15, top_rail[0] + 0.845)
+    for rail in (top_rail, BOTTOM_RAIL):
         for dy in (0.25, 0.70):
             drawing.via(join, rail[0] + dy)
-    drawing.label(METAL1, "VSS", LEFT + 0.20, (TOP_RAIL[0] + TOP_RAIL[1]) / 2)
+    drawing.label(METAL1, "VSS", LEFT + 0.20, (top_rail[0] + top_rail[1]) / 2)
     return drawing.cell
 
 
@@ -183,14 +197,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw rom_core from a code file.")
     parser.add_argument("--code", default="rom/code.hex")
     parser.add_argument("--out", default="build/gds/rom_core.gds")
+    parser.add_argument("--cells", type=int, default=CELLS,
+                        help="cells in each string; other lengths name the cell rom_coreN, as the netlist writer does")
     args = parser.parse_args(argv)
+    if args.cells < 2:
+        parser.error("--cells must be at least 2")
     try:
-        words = read_code(args.code)
+        words = read_code(args.code, words_for(args.cells))
     except CodeFileError as error:
         print(f"rom_core: {error}", file=sys.stderr)
         return 1
 
-    write_gds(draw_core(words), args.out)
+    name = "rom_core" if args.cells == CELLS else f"rom_core{args.cells}"
+    write_gds(draw_core(words, name, args.cells), args.out)
     return 0
 
 

@@ -74,3 +74,27 @@ def test_two_builds_are_byte_identical(tmp_path):
         subprocess.run([sys.executable, str(SCRIPT), "--code", str(ROOT / "rom" / "code.hex"), "--out", str(out)],
                        check=True)
     assert outs[0].read_bytes() == outs[1].read_bytes()
+
+
+def test_32_cell_core_keeps_the_pitch_and_moves_its_top_up(tmp_path):
+    words = read_code(ROOT / "tests" / "cases" / "string32.hex", 128)
+    zeros = sum(1 for word in words for bit in range(4) if not (word >> bit) & 1)
+    cell = rom_core.draw_core(words, "rom_core32", 32)
+    assert len(cell_gates(cell)) == zeros
+    labels = {label.text for label in cell.labels}
+    assert {f"WL{row}" for row in range(32)} <= labels and "WL32" not in labels
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    (u0, v0), (u1, v1) = rom_core.draw_core(read_code(ROOT / "rom" / "code.hex")).bounding_box()
+    assert (x0, x1, y0) == pytest.approx((u0, u1, v0))
+    assert y1 - v1 == pytest.approx(16 * rom_core.CELL_PITCH)
+
+
+def test_script_names_a_32_cell_core_and_refuses_a_short_code_file(tmp_path):
+    out = tmp_path / "rom_core32.gds"
+    code = str(ROOT / "tests" / "cases" / "string32.hex")
+    subprocess.run([sys.executable, str(SCRIPT), "--cells", "32", "--code", code, "--out", str(out)], check=True)
+    top, = gdstk.read_gds(str(out)).top_level()
+    assert top.name == "rom_core32"
+    short = subprocess.run([sys.executable, str(SCRIPT), "--cells", "32", "--code", str(ROOT / "rom" / "code.hex"),
+                            "--out", str(tmp_path / "short.gds")], capture_output=True, text=True)
+    assert short.returncode != 0 and not (tmp_path / "short.gds").exists()
