@@ -13,13 +13,16 @@ sys.path.insert(0, str(ROOT))
 
 from layout.drawing import CELL_L, CELL_W  # noqa: E402
 from model import rom_model, steps as selection  # noqa: E402
-from rimstone.codefile import CodeFileError, read_code  # noqa: E402
+from rimstone.codefile import CodeFileError, read_code, string_contents, words_for  # noqa: E402
 from rimstone.measure import MeasureError, Waveform, access_times  # noqa: E402
 from rimstone.stimulus import ADDRESS_BITS, SequenceError, include_text, read_steps, schedule  # noqa: E402
 
 PERIPHERY_FILE = "tests/cases/periphery_steps.txt"
 CASES = "build/cases"
 CODE_FILE = "rom/code.hex"
+STRING32_CODE = "tests/cases/string32.hex"
+STRING32_CELLS = 32
+PROBED_STRING = 4   # bit 1 at A[5:4] = 0, on SN1
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MISMATCH_SEED = 1
 MISMATCH_COPIES = 16
@@ -59,13 +62,34 @@ def deck_head(title, header, netlist):
                       chain_subcircuit(15), chain_subcircuit(31), ".csparam supply={vdd}"])
 
 
+def core_probe(cell, rows, cut_row):
+    """A core with A[5:4] = 0 and a rom_sense on each SN, every word line high but the cut's, and an
+    AC source at a quarter supply on SN1. SN sits low so that the cells conduct and join their nodes."""
+    word_lines = "\n".join(f"VWL{row} wl{row} 0 dc {{{0 if row == cut_row else 1}*vdd}}" for row in range(rows))
+    pins = " ".join(f"wl{row}" for row in range(rows))
+    return f"""{word_lines}
+VA4T a4t 0 dc 0
+VA4C a4c 0 dc {{vdd}}
+VA5T a5t 0 dc 0
+VA5C a5c 0 dc {{vdd}}
+Vcap cap_sn 0 dc {{0.25*vdd}} ac 1
+XCORE {pins} a4t a4c a5t a5c csn0 cap_sn csn2 csn3 vdd 0 {cell}
+XC0 csn0 vdd 0 vdd cd0 vdd 0 rom_sense
+XC1 cap_sn vdd 0 vdd cd1 vdd 0 rom_sense
+XC2 csn2 vdd 0 vdd cd2 vdd 0 rom_sense
+XC3 csn3 vdd 0 vdd cd3 vdd 0 rom_sense
+CCD0 cd0 0 20f
+CCD1 cd1 0 20f
+CCD2 cd2 0 20f
+CCD3 cd3 0 20f"""
+
+
 def blocks_deck(header, netlist):
     """Nominal block figures: string chains and sense amplifier (DC), node capacitances of the core
     (AC at 1 MHz) and the three inverters behind a discharging string (transient)."""
     release, block, precharge, stop = (GATE_TIMES_NS[key] for key in ("release", "block", "precharge", "stop"))
     chain15_nodes = " ".join(["v(x15.m)", "v(x15.bl)"] + [f"v(x15.c{i})" for i in range(1, 15)])
     chain31_nodes = " ".join(["v(x31.m)", "v(x31.bl)"] + [f"v(x31.c{i})" for i in range(1, 31)])
-    word_lines = "\n".join(f"VWL{row} wl{row} 0 dc {{{0 if row == 0 else 1}*vdd}}" for row in range(16))
     return f"""{deck_head("rimstone-rom model block figures", header, netlist)}
 Vdd vdd 0 dc {{vdd}}
 
@@ -95,23 +119,8 @@ CDU1 du1 0 20f
 CDU2 du2 0 20f
 CDU3 du3 0 20f
 
-* core nodes seen from SN1 with A[5:4] = 0, string 4 cut at WL0 or at WL15
-* SN sits low so that the cells conduct and join their nodes.
-{word_lines}
-VA4T a4t 0 dc 0
-VA4C a4c 0 dc {{vdd}}
-VA5T a5t 0 dc 0
-VA5C a5c 0 dc {{vdd}}
-Vcap cap_sn 0 dc {{0.25*vdd}} ac 1
-XCORE wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 a4t a4c a5t a5c csn0 cap_sn csn2 csn3 vdd 0 rom_core
-XC0 csn0 vdd 0 vdd cd0 vdd 0 rom_sense
-XC1 cap_sn vdd 0 vdd cd1 vdd 0 rom_sense
-XC2 csn2 vdd 0 vdd cd2 vdd 0 rom_sense
-XC3 csn3 vdd 0 vdd cd3 vdd 0 rom_sense
-CCD0 cd0 0 20f
-CCD1 cd1 0 20f
-CCD2 cd2 0 20f
-CCD3 cd3 0 20f
+* core nodes seen from SN1, string 4 cut at WL0 or at WL15
+{core_probe("rom_core", 16, 0)}
 
 * three inverters behind a 15-cell string, precharged and released through the kit's buffers
 Vgate gate_source 0 pwl(0 0 {release}n 0 {release + 0.1}n {{vdd}} {block}n {{vdd}} {block + 0.1}n 0)
@@ -150,6 +159,40 @@ let cap_string = abs(imag(i(vcap)))/(2*pi*1e6)
 print cap_string
 tran 5p {stop}n
 wrdata sense_tran.txt v(sn_t) v(d_t)
+.endc
+.end
+"""
+
+
+def probed_cuts(words, cells):
+    """First and last transistor rows of the probed string, and the inner nodes that join between
+    the two cuts. In the 32-cell code the string keeps its bypass at WL31, so the second cut falls
+    at WL30."""
+    rows = [row for row, stored in enumerate(string_contents(words, cells)[PROBED_STRING]) if not stored]
+    if len(rows) < 2 or rows[0] != 0:
+        raise BenchError(f"string {PROBED_STRING} of the {cells}-cell core needs a transistor at WL0 and one more")
+    return rows[0], rows[-1], len(rows) - 1
+
+
+def core32_deck(header, netlist, top_row, bottom_row):
+    """Node capacitances of the 32-cell core, by AC at 1 MHz as in the block deck."""
+    return f"""{deck_head("rimstone-rom model 32-cell core loads", header, netlist)}
+Vdd vdd 0 dc {{vdd}}
+
+* core nodes seen from SN1, string 4 cut at WL{top_row} or at WL{bottom_row}
+{core_probe("rom_core32", STRING32_CELLS, top_row)}
+
+.options reltol=1e-4 method=gear rshunt=1e12 klu
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let cap_top = abs(imag(i(vcap)))/(2*pi*1e6)
+print cap_top
+alter VWL{top_row} dc = $&supply
+alter VWL{bottom_row} dc = 0
+ac lin 1 1meg 1meg
+let cap_string = abs(imag(i(vcap)))/(2*pi*1e6)
+print cap_string
 .endc
 .end
 """
@@ -339,12 +382,20 @@ def string_figures(folder, vdd, trip, log):
     _, cells31 = chain_resistances(chains, 31, level)
     low = rom_model.MARGIN_LEVEL_FRACTION * vdd
     low_current = interpolate(chains.time, chains.signal("chain15"), low)
+    top, node = core_loads(log, 15, "rom_core")
+    return {"mux_ohm": mux, "cells15_ohm": cells15, "cells31_ohm": cells31, "string15_low_ohm": low / low_current,
+            "sense_node_f": top, "string_node_f": node}
+
+
+def core_loads(log, nodes, cell):
+    """Sense-node capacitance with the string cut at its first cell, and that of one of the inner
+    nodes that the second cut joins to it."""
     top = printed_value(log, "cap_top")
     whole = printed_value(log, "cap_string")
     if not 0 < top < whole:
-        raise MeasureError(f"core capacitances out of order: {top:.3g} F cut at WL0, {whole:.3g} F at WL15")
-    return {"mux_ohm": mux, "cells15_ohm": cells15, "cells31_ohm": cells31, "string15_low_ohm": low / low_current,
-            "sense_node_f": top, "string_node_f": (whole - top) / 15}
+        raise MeasureError(f"{cell} capacitances out of order: {top:.3g} F at the first cut, "
+                           f"{whole:.3g} F at the second")
+    return top, (whole - top) / nodes
 
 
 def mismatch_figures(folder, vdd, trip):
@@ -480,6 +531,10 @@ def main():
         figures = {"corner": corner, "vdd": vdd}
         figures.update(sense_figures(folder, vdd))
         figures.update(string_figures(folder, vdd, figures["trip_v"], log))
+        top_row, bottom_row, nodes = probed_cuts(read_code(ROOT / STRING32_CODE, words_for(STRING32_CELLS)),
+                                                 STRING32_CELLS)
+        core_log = run_ngspice(folder, "core32", core32_deck(header, netlist, top_row, bottom_row))
+        figures["sense_node32_f"], figures["string_node32_f"] = core_loads(core_log, nodes, "rom_core32")
         run_ngspice(folder, "mismatch", mismatch_deck(folder / "mismatch_header.spice", netlist))
         figures.update(mismatch_figures(folder, vdd, figures["trip_v"]))
         run_ngspice(folder, "macro", macro_deck(header, netlist, folder / "steps.inc"))
@@ -513,6 +568,8 @@ def main():
     print(f"pullup_ua = {figures['pullup_a'] * 1e6:.3f}")
     print(f"string15_kohm = {(figures['mux_ohm'] + sum(figures['cells15_ohm'])) / 1e3:.2f}")
     print(f"sense_node_ff = {figures['sense_node_f'] * 1e15:.2f}")
+    print(f"sense_node32_ff = {figures['sense_node32_f'] * 1e15:.2f}")
+    print(f"string_node32_ff = {figures['string_node32_f'] * 1e15:.3f}")
     print(f"margin_shift_model_mv = {model.margin_shift_v() * 1e3:.1f}")
     print(f"worst_step = {worst.address}")
     print(f"access_model_ns = {model_ns:.4f}")

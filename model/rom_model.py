@@ -27,7 +27,8 @@ class PeripheryStep:
 
 
 SCALARS = ("vdd", "trip_v", "keeper_a", "precharge_a", "pullup_a", "inverters_rise_s", "inverters_fall_s", "mux_ohm",
-           "string15_low_ohm", "sense_node_f", "string_node_f", "string_sigma_rel", "trip_sigma_v", "keeper_sigma_rel")
+           "string15_low_ohm", "sense_node_f", "string_node_f", "sense_node32_f", "string_node32_f",
+           "string_sigma_rel", "trip_sigma_v", "keeper_sigma_rel")
 SPREADS = ("string_sigma_rel", "trip_sigma_v", "keeper_sigma_rel")
 
 
@@ -54,6 +55,8 @@ class BlockFigures:
     string15_low_ohm: float
     sense_node_f: float
     string_node_f: float
+    sense_node32_f: float
+    string_node32_f: float
     string_sigma_rel: float
     trip_sigma_v: float
     keeper_sigma_rel: float
@@ -87,6 +90,23 @@ class BlockFigures:
         return cls(**values)
 
 
+@dataclass(frozen=True)
+class CoreLoads:
+    """Capacitances that a read sees in the core: the sense node with the string cut at its first
+    cell (sense amplifier, tree mux and bitline), and one inner string node."""
+    sense_node_f: float
+    string_node_f: float
+
+    @classmethod
+    def of(cls, blocks):
+        return cls(blocks.sense_node_f, blocks.string_node_f)
+
+
+def string32_loads(blocks):
+    """Loads of the drawn 32-cell core of the string32 bench, measured as those of rom_core are."""
+    return CoreLoads(blocks.sense_node32_f, blocks.string_node32_f)
+
+
 # string and sense-node equations
 
 def cell_resistances(blocks, transistors):
@@ -110,6 +130,63 @@ def elmore_time_constant(c_top, c_node, mux_ohm, cells_ohm, charged_nodes):
         total -= resistance
         below.append(total)
     return c_top * (mux_ohm + sum(cells_ohm)) + c_node * sum(below)
+
+
+def divider_levels(mux_ohm, cells_ohm):
+    """Level of each inner node over SN's in a conducting string, R_below / R with R = R_mux + sum R:
+    where a string that conducted while PRE_N was low holds its inner nodes."""
+    levels, rest = [], sum(cells_ohm)
+    total = mux_ohm + rest
+    for resistance in cells_ohm[:-1]:
+        rest -= resistance
+        levels.append(rest / total)
+    return levels
+
+
+def divider_time_constant(c_top, c_node, mux_ohm, cells_ohm):
+    """tau = C_top R + C_node sum(R_below^2) / R: Elmore's sum with each inner node counted by the
+    fraction of SN's level at which the divider holds it."""
+    total = mux_ohm + sum(cells_ohm)
+    return total * (c_top + c_node * sum(level * level for level in divider_levels(mux_ohm, cells_ohm)))
+
+
+def following_capacitance(c_top, c_node, starts):
+    """Capacitance that SN discharges below the trip point, where the string's cells are alike:
+    C_top + C_node sum((n - j) / n x start_j), start_j the level of inner node j over SN's at the
+    crossing and n the transistors."""
+    count = len(starts) + 1
+    return c_top + c_node * sum((count - node) / count * start for node, start in enumerate(starts, 1))
+
+
+def resistance_line(mid_ohm, mid_v, low_ohm, low_v):
+    """(r0, k) of R(V) = r0 + k V through the chord resistances of a conducting string at two levels."""
+    k = (mid_ohm - low_ohm) / (mid_v - low_v)
+    return low_ohm - k * low_v, k
+
+
+def fall_on_line(capacitance, r0, k, v_start, time):
+    """Level of SN after falling for a time from v_start, keeper off, through a string of R(V) =
+    r0 + k V: time = C (r0 ln(v_start / v) + k (v_start - v)), solved by bisection."""
+    if time <= 0:
+        return v_start
+    low, high = 0.0, v_start
+    for _ in range(60):
+        level = (low + high) / 2
+        if capacitance * (r0 * math.log(v_start / level) + k * (v_start - level)) > time:
+            low = level
+        else:
+            high = level
+    return (low + high) / 2
+
+
+def line_charge(time, resistance, capacitance, terms=50):
+    """Fraction of its final charge that an RC line, open at the far end, takes through its near end
+    in a time: 1 - sum 8 / (m pi)^2 exp(-(m pi)^2 t / 4RC) over odd m."""
+    if time <= 0 or capacitance == 0:
+        return 0.0 if time <= 0 else 1.0
+    left = sum(8 / (m * math.pi) ** 2 * math.exp(-(m * math.pi) ** 2 * time / (4 * resistance * capacitance))
+               for m in range(1, 2 * terms, 2))
+    return 1.0 - left
 
 
 def fall_time(tau, v_start, v_trip, v_keep):
@@ -157,11 +234,12 @@ class RomModel:
     """The model over the code file and one corner's block figures. sigma shifts the cell and
     sense-amplifier figures by that many standard deviations, each toward the slower read."""
 
-    def __init__(self, blocks, words, cells=CELLS, sigma=0.0):
+    def __init__(self, blocks, words, cells=CELLS, sigma=0.0, loads=None):
         self.blocks = blocks
         self.words = words
         self.cells = cells
         self.sigma = sigma
+        self.loads = CoreLoads.of(blocks) if loads is None else loads
         self.strings = string_contents(words, cells)
         self.rows = [[row for row, stored in enumerate(bits) if not stored] for bits in self.strings]
         self.resistances = {}
@@ -184,21 +262,39 @@ class RomModel:
             self.resistances[len(rows)] = [r * self.string_scale() for r in cell_resistances(self.blocks, len(rows))]
         return rows, self.resistances[len(rows)]
 
-    def discharge(self, rows, cells_ohm, charged, release_s, v_start=None):
+    def low_line(self, total, trip):
+        """(r0, k) of R(V) = r0 + k V for a conducting string below the trip point, from the chords of
+        its resistance at (vdd + trip) / 2: at the trip point its top cell still saturates, so it
+        carries the same current, and at a tenth of the supply its resistance stands to that chord
+        as the 15-cell chain's does."""
+        b = self.blocks
+        mid = (b.vdd + b.trip_v) / 2
+        ratio = b.string15_low_ohm / (b.mux_ohm + sum(b.cells15_ohm))
+        return resistance_line(total * trip / mid, trip, total * ratio, MARGIN_LEVEL_FRACTION * b.vdd)
+
+    def discharge(self, rows, cells_ohm, charged, release_s, v_start=None, held=False):
         """Trip crossing time of SN and its level at the sense instant, for a string that starts
-        to conduct at release_s."""
+        to conduct at release_s. Held: the string conducted while PRE_N was low, so every inner
+        node sits at its divider level; otherwise nodes 1 .. charged hold the full level."""
         b = self.blocks
         trip = self.trip(toward_low=True)
         total = b.mux_ohm + sum(cells_ohm)
-        tau = elmore_time_constant(b.sense_node_f, b.string_node_f, b.mux_ohm, cells_ohm, charged)
+        c_top, c_node = self.loads.sense_node_f, self.loads.string_node_f
+        if held:
+            tau = divider_time_constant(c_top, c_node, b.mux_ohm, cells_ohm)
+            starts = divider_levels(b.mux_ohm, cells_ohm)
+        else:
+            tau = elmore_time_constant(c_top, c_node, b.mux_ohm, cells_ohm, charged)
+            starts = [1.0 if node <= charged else 0.0 for node in range(1, len(cells_ohm))]
         v_start = b.vdd if v_start is None else v_start
         v_keep = self.keeper() * total
         crossing = release_s + fall_time(tau, v_start, trip, v_keep)
         if crossing > SENSE_AT:
             level = level_after(tau, v_start, v_keep, SENSE_AT - release_s)
         else:
-            # below the trip point the keeper is off
-            level = level_after(tau, trip, 0.0, SENSE_AT - crossing)
+            # below the trip point the keeper is off, and the string grows less resistive
+            r0, k = self.low_line(total, trip)
+            level = fall_on_line(following_capacitance(c_top, c_node, starts), r0, k, trip, SENSE_AT - crossing)
         return crossing, level
 
     def transistor_rows(self, string):
@@ -249,24 +345,23 @@ class RomModel:
                 release = max(release, step.column_s)
             opened = max(step.deselect_s if blocked_at is not None and step.deselect_s is not None else 0.0,
                          step.column_s or 0.0)
-            if opened < step.precharge_end_s:
-                # the string conducts while PRE_N is low, so the precharge drives its current
-                # through the string and lifts every inner node, whatever the read before left
-                charged = len(rows) - 1 if rows else 0
+            # Opened before the end of PRE_N, the string carries the precharge current, which
+            # sets every inner node to its divider level, whatever the read before left.
+            held = opened < step.precharge_end_s
             # D high before and after: SN still rises while PRE_N is low, and D may glitch. That
             # glitch is taken as a data time, although on transistors a short string holds D.
-            crossing, level = self.discharge(rows, cells_ohm, charged, release)
+            crossing, level = self.discharge(rows, cells_ohm, charged, release, held=held)
             return BitResult(bit, crossing + b.inverters_rise_s, level, new)
 
         # blocked string: SN precharged, and charge sharing when the old row's cell sat above the
         # new cut and turns on after the precharge, joining the grounded nodes between them
         cut = rows.index(row)
-        capacitance = b.sense_node_f + b.string_node_f * cut
+        capacitance = self.loads.sense_node_f + self.loads.string_node_f * cut
         droop = 0.0
         if blocked_at is not None and blocked_at < cut and step.deselect_s is not None \
                 and step.deselect_s > step.precharge_end_s:
             joined = cut - blocked_at
-            droop = b.vdd * b.string_node_f * joined / capacitance
+            droop = b.vdd * self.loads.string_node_f * joined / capacitance
             droop = keeper_recovery(droop, self.keeper(), capacitance, SENSE_AT - step.deselect_s)
         level = b.vdd - droop
         data = None
@@ -347,23 +442,59 @@ def worst_periphery(blocks):
     return max(rows, key=lambda step: max(step.precharge_end_s, step.deselect_s))
 
 
-def lone_bypass_access(blocks, position, cells=CELLS, sigma=0.0):
+def lone_bypass_access(blocks, position, cells=CELLS, sigma=0.0, loads=None):
     """Access time and SN-low level of a string whose only stored 1 is at a position, read right
     after the row next to it, which blocked the same string (the steps to 15 and 48 of the case file)."""
     if not 0 <= position < cells:
         raise ModelError(f"position {position} is outside a {cells}-cell string")
-    model = RomModel(blocks, [0] * (cells * 4), cells, sigma)
+    model = RomModel(blocks, [0] * (cells * 4), cells, sigma, loads)
     step = worst_periphery(blocks)
     old_row = position + 1 if position == 0 else position - 1
     rows = [row for row in range(cells) if row != position]
     cells_ohm = [r * model.string_scale() for r in cell_resistances(blocks, len(rows))]
     release = max(step.precharge_end_s, step.deselect_s)
-    crossing, level = model.discharge(rows, cells_ohm, rows.index(old_row), release)
+    held = step.deselect_s < step.precharge_end_s
+    crossing, level = model.discharge(rows, cells_ohm, rows.index(old_row), release, held=held)
     return crossing + blocks.inverters_rise_s, level
 
 
-def lone_block_level(blocks, position, cells=CELLS, sigma=0.0):
-    """SN-high level of a string whose only stored 0 is at a position: the keeper holds VDD."""
-    if not 0 <= position < cells:
-        raise ModelError(f"position {position} is outside a {cells}-cell string")
-    return blocks.vdd
+def shortest_fill(blocks):
+    """The measured row step with the least time from the new word line's fall to the end of PRE_N."""
+    rows = [step for step in blocks.steps if step.select_s is not None and step.column_s is None]
+    if not rows:
+        raise ModelError("no row step among the periphery figures")
+    return min(rows, key=lambda step: step.precharge_end_s - step.select_s)
+
+
+def fill_level(blocks, transistors):
+    """Level toward which the precharge fills the inner nodes of a blocked string through its cells:
+    that under the top cell of the conducting string at the chord's level, where the cell saturates."""
+    cells_ohm = cell_resistances(blocks, transistors)
+    total = blocks.mux_ohm + sum(cells_ohm)
+    return (blocks.vdd + blocks.trip_v) / 2 * (total - blocks.mux_ohm - cells_ohm[0]) / total
+
+
+def lone_block_level(blocks, position, cells=CELLS, sigma=0.0, loads=None, fill_v=None):
+    """SN-high level of a string whose only stored 1 is at WL0, read at a position right after the
+    read at WL0 discharged it (the step from 32 to 63 of the string32 bench). The bitline and the
+    inner nodes above the cut start at ground. Through the string, the precharge fills them from the
+    cut to the end of PRE_N, and then they draw the rest of their charge from SN while the keeper
+    refills it, at most until SN has come down to their level."""
+    if not 1 <= position < cells:
+        raise ModelError(f"position {position} holds no transistor of a {cells}-cell string")
+    b = blocks
+    loads = CoreLoads.of(b) if loads is None else loads
+    step = shortest_fill(b)
+    cells_ohm = cell_resistances(b, cells - 1)
+    fill_v = fill_level(b, cells - 1) if fill_v is None else fill_v
+
+    inner_f = loads.string_node_f * (position - 1)
+    line_ohm = sum(cells_ohm[:position - 1])
+    before = line_charge(step.precharge_end_s - step.select_s, line_ohm, inner_f)
+    after = line_charge(SENSE_AT - step.select_s, line_ohm, inner_f)
+    refill = b.keeper_a * (1 - sigma * b.keeper_sigma_rel) * (SENSE_AT - step.precharge_end_s)
+
+    drawn = inner_f * fill_v * (after - before) - refill
+    level = b.vdd - max(drawn, 0.0) / loads.sense_node_f
+    shared = (loads.sense_node_f * b.vdd + inner_f * fill_v * before + refill) / (loads.sense_node_f + inner_f)
+    return min(b.vdd, max(level, shared))

@@ -43,8 +43,9 @@ def table(blocks_by_corner, words):
                          "access_ns": worst.access_s * 1e9, "sn_low_mv": "",
                          "margin_one_mv": one * 1e3, "margin_zero_mv": zero * 1e3})
             for cells in STRING_CELLS:
+                loads = rom_model.string32_loads(blocks) if cells == 32 else None
                 for position in range(cells):
-                    access, level = rom_model.lone_bypass_access(blocks, position, cells, sigma)
+                    access, level = rom_model.lone_bypass_access(blocks, position, cells, sigma, loads)
                     trip = blocks.trip_v - sigma * blocks.trip_sigma_v
                     rows.append({"corner": corner, "cells": cells, "position": position, "sigma": sigma,
                                  "access_ns": access * 1e9, "sn_low_mv": level * 1e3,

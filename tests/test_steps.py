@@ -31,7 +31,7 @@ def figures(corner="tt"):
         "corner": corner, "vdd": 1.2, "trip_v": 0.6, "keeper_a": 1e-6, "precharge_a": 100e-6, "pullup_a": 10e-6,
         "inverters_rise_s": 0.2e-9, "inverters_fall_s": 0.1e-9, "mux_ohm": 2e3,
         "cells15_ohm": [2e3] * 15, "cells31_ohm": [2e3] * 31, "string15_low_ohm": 20e3,
-        "sense_node_f": 10e-15, "string_node_f": 0.5e-15,
+        "sense_node_f": 10e-15, "string_node_f": 0.5e-15, "sense_node32_f": 10e-15, "string_node32_f": 0.5e-15,
         "string_sigma_rel": 0.02, "trip_sigma_v": 0.01, "keeper_sigma_rel": 0.05,
         "steps": periphery,
     }
