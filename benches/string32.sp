@@ -71,7 +71,10 @@ RT1 sn1 trip 1e12
 RT2 sn2 trip 1e12
 RT3 sn3 trip 1e12
 
-.options reltol=1e-4 method=gear klu
+* A 1 Tohm shunt on every node: under mismatch at ss (sample 20) the trip-point sweep found no
+* operating point for an inner node of a blocked 32-cell string, also with the shunt set for the
+* sweep alone as the sense bench does. A picoampere a node moves no figure here.
+.options reltol=1e-4 method=gear klu rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
@@ -87,7 +90,6 @@ alter RT0 1
 alter RT1 1
 alter RT2 1
 alter RT3 1
-option rshunt=1e12
 dc Vtrip $&trip_from $&trip_to 2m
 let inv0 = v(xs0.stage1)
 let inv1 = v(xs1.stage1)
