@@ -71,10 +71,11 @@ RT1 sn1 trip 1e12
 RT2 sn2 trip 1e12
 RT3 sn3 trip 1e12
 
-* A 1 Tohm shunt on every node: under mismatch at ss (sample 20) the trip-point sweep found no
-* operating point for an inner node of a blocked 32-cell string, also with the shunt set for the
-* sweep alone as the sense bench does. A picoampere a node moves no figure here.
-.options reltol=1e-4 method=gear klu rshunt=1e12
+* A 10 Gohm shunt on every node: under mismatch at ss (sample 20) the trip-point sweep found no
+* operating point for an inner node of a 32-cell string with a 1 Tohm shunt, set for the sweep
+* alone as in the sense bench or for the whole deck. 0.1 nA a node against the keeper's 1 uA
+* moves no figure here.
+.options reltol=1e-4 method=gear klu rshunt=1e10
 .control
 set num_threads=1
 set wr_singlescale

@@ -399,10 +399,10 @@ Known limits
   drawn blocks inside the schematic levels, whose estimated wires between the blocks ran
   within 0.07 ns of the extracted macro's access (``doc/runs.rst``). The 64-word read and the
   margin bench ran on the whole extracted macro once, outside CI.
-- A 32-cell string through the same sense path misses the access time at ss (7.67 ns,
-  schematic, ``make string32``), so the later 32-cell macro needs a stronger read path. The
-  model's 32-cell curve below is not checked against transistors, and runs well faster than
-  that bench at ss.
+- The sense path also reads a 32-cell string, for the later 32-cell macro: on a 32-cell core
+  drawn and extracted, the worst reads take 5.11 ns at ss and keep SN 378 mV below and 228 mV
+  above the trip point at 6 ns (sf for SN high), nominal (``doc/string32.rst``). Margin mode on
+  32-cell strings needs a longer replica in rom_margin and is not built.
 - The self-test needs its reset rule. A run without the reset, or with TEST dropped, gives no
   valid PASS.
 - Margin mode holds its 100 mV row only for a code whose weakest conducting read has 4 to 15

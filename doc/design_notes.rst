@@ -335,3 +335,39 @@ touched. A copy of the failing run then converged by dynamic gmin stepping and g
 of 538.7, 545.0, 528.3 and 528.2 mV, and a copy of the qualification code's nominal run at fs gave
 the same trip points as without the shunt to the 0.1 mV printed (539.8, 539.8, 540.0 and
 539.8 mV).
+
+A 32-cell string read on estimated wires
+----------------------------------------
+
+The string32 bench first read the 32-cell core as ``cells/gen_rom_core.py --cells 32`` typed it
+out, with the estimated wire loads of the schematic core at 0.2 fF/um. The conducting read took
+7.96 ns at ss and left SN 118.5 mV above the trip point 6 ns after the address change, and at sf
+SN low was only 104.9 mV below it, so the sense path looked too weak for 32-cell strings. Two
+attempts on that netlist, a 1.2 um cell and a longer keeper, are in ``doc/string32.rst``.
+
+The cause was the estimate, not the sense path. The estimate doubled the 16-cell core's 30 um
+bitline to 60 um, but a NAND string is its own bitline: the drawn string runs from its contact
+at the mux straight through its cells, with no wire beside it. The estimated bitline, mux-node
+and sense-node wires put 18.3 fF more on SN than the drawn core's wiring, and the typed
+junctions gave every inner node 1.30 times its extracted capacitance. The model showed the term
+first: its 32-cell curve with the drawn 16-cell core's loads ran 19 to 30% faster than the bench.
+
+Fix: ``layout/rom_core.py --cells 32`` draws the 32-cell core at the core's own pitch, and
+``make build`` extracts it like every drawn block. On the extracted core the same sense path
+reads the 32-cell string in 5.11 ns at ss with SN 378 mV below the trip point.
+
+The 32-cell trip-point sweep under mismatch
+-------------------------------------------
+
+The first ``make string32`` with 20 mismatch samples at ss, sf and fs ran 59 of its 60 samples.
+At ss, sample 20, the trip-point sweep after the transient found no operating point: KLU
+reported a singular matrix at an inner node of a 32-transistor string (``xcore.s6_2``), gmin and
+source stepping failed, and the bench wrote no trip points, so the run failed. The deck then set
+the sense bench's 1 Tohm shunt for the sweep alone, and the same sample failed again with the
+shunt set for the whole deck.
+
+Fix: a 10 Gohm shunt on every node for the whole deck. In a copy of the failing run it converged
+and gave 5.154 ns and margins of 365.3 and 346.8 mV, among the other samples' figures. The
+shunt carries 0.1 nA a node at 1 V against the keeper's microampere, and the five nominal corners
+read the same within 0.2 mV with and without it. The sense bench's sweep, on the 16-cell core,
+keeps its 1 Tohm shunt for the sweep alone.

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reading it against the specification, and the
 faults found were fixed in the plan. A second reading later added three cases (S1 to S3), a review of the first
 landing four more (L1 to L4), a review of the self-test landing eight more (P1 to P4, and M1
-to M4 for the plan's new parts), and a review of the sense-path landing S1, S2 and Q1 to Q6 (Q5
-and Q6 belong to the 32-cell strings, which are not yet built). Each
+to M4 for the plan's new parts), and a review of the sense-path landing S1, S2 and Q1 to Q6, and the 32-cell work one case of its
+own (string_32). Each
 row gives the failing case, its severity, the fix, and the test or run that covers it. A row
 whose cover is a part not yet built says so, and that part stands in ``signoff/pending``.
 
@@ -75,8 +75,8 @@ whose cover is a part not yet built says so, and that part stands in ``signoff/p
      - A fixed pull-up sized for 16 cells exceeds a 32-cell string's current at sf.
      - minor
      - The replica string in rom_margin matches the string length.
-     - ``make string32`` reads a 32-cell string in normal mode only; margin mode with a
-       32-cell replica is not built (string_32 in ``signoff/pending``)
+     - the string32 rows read a 32-cell string in normal mode only; margin mode needs a replica of
+       up to 31 cells in rom_margin and waits for the 32-cell macro (``doc/string32.rst``)
    * - R10
      - The stock flow's decap fillers leak about 0.4 uA at ff.
      - minor
@@ -284,3 +284,35 @@ whose cover is a part not yet built says so, and that part stands in ``signoff/p
      - Each list is capped at the length of the hand-picked list it replaces (access 13, sense
        6, margin 4, block 2, select 4), cases of equal structure merged.
      - ``tests/test_steps.py`` (list lengths); ``.ci/run``'s printed CPU time
+   * - Q5
+     - The 32-cell levers spend SN-high headroom that is not there. The SN-low read was 249 mV
+       short at ss, the 16-cell SN-high margin is about 200 mV over its row, and the 32-cell
+       SN-high read kept only 225 mV at sf, so a higher trip point or a weaker keeper uses it
+       up first.
+     - serious
+     - Cell width and a later PRE_N end were tried first, in the model and on transistors, then
+       the keeper. None was needed: on the 32-cell core drawn and extracted the sense path is
+       unchanged and every row holds. The model's lever table shows the 1.2 um cell losing SN
+       high at ff and sf, as the transistors did.
+     - string32 rows at every corner (string32_access, string32_sn_low, string32_sn_high);
+       ``make string32``, 20 samples at ss, sf and fs; ``python3 -m model.levers``;
+       ``doc/string32.rst``
+   * - Q6
+     - A wider core cell without the same change in rom_margin's replica and rom_atd's dummy
+       word line drops the margin shift and mistimes PRE_N.
+     - minor
+     - One cell size, ``CELL_W`` and ``CELL_L`` in ``layout/drawing.py``, serves the core,
+       rom_margin's replica, rom_atd's dummy word line, the core's netlist writer and the
+       model's chains. Every GDS and netlist was rebuilt byte-identical after the change.
+     - ``tests/test_layout_rom_atd.py`` (the hand-written dummy cells against the drawing's
+       size); margin and access rows after any cell change
+   * - string_32
+     - A conducting 32-cell string, 31 transistors in series, against the keeper at ss. On the
+       32-cell core typed out with estimated wires it took 7.96 ns and left SN 118.5 mV above
+       the trip point 6 ns after the address change.
+     - serious
+     - The estimates were the cause: a 60 um bitline that a NAND string does not have, and typed
+       junctions 1.30 times the extracted ones. The 32-cell core is drawn by the core's script
+       and extracted, and reads in 5.11 ns at ss with SN 378 mV below the trip point.
+     - string32 rows at every corner in ``signoff/rom.toml``; ``doc/design_notes.rst``, A
+       32-cell string read on estimated wires

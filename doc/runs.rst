@@ -991,11 +991,120 @@ logs.
 32-cell string
 --------------
 
-``make string32`` reads the two worst cases of a 32-cell string through the same sense path
-(schematic core with estimated wire loads, no mismatch; ``doc/string32.rst``). At ss the access
-takes 7.67 ns and the SN-low level is still 99 mV above the trip point at 6 ns, so the sense path
-does not carry over to 32 cells at ss as it stands. At sf the access is 5.63 ns and the SN-low
-level 173 mV below the trip point. The row stays open in ``signoff/pending``.
+The string32 bench reads the two worst cases of a 32-cell string through the macro's sense path
+(``doc/string32.rst``) and is a bench of ``signoff/rom.toml`` with the project's rows
+string32_access, string32_sn_low and string32_sn_high at every corner. These runs were made in
+the work tree on 2026-12-25 with ``signoff sim signoff/rom.toml string32 --corner C``, no
+mismatch.
+
+On the 32-cell core as typed out with its estimated wire loads, every other block drawn and
+extracted, the bench missed at ss and sf. On the same core drawn and extracted, the sense path
+unchanged, it met every row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Estimated-wire core: access, SN-low margin, SN-high margin
+     - Drawn and extracted core: access, SN-low margin, SN-high margin
+   * - tt
+     - 4.306 ns, 426.8 mV, 286.9 mV
+     - 2.964 ns, 619.2 mV, 326.7 mV
+   * - ss
+     - 7.962 ns, -118.5 mV, 342.1 mV
+     - 5.114 ns, 378.2 mV, 351.0 mV
+   * - ff
+     - 3.165 ns, 591.5 mV, 235.0 mV
+     - 2.226 ns, 709.6 mV, 293.0 mV
+   * - sf
+     - 5.822 ns, 104.9 mV, 239.5 mV
+     - 3.972 ns, 496.6 mV, 227.8 mV
+   * - fs
+     - 5.754 ns, 171.8 mV, 318.1 mV
+     - 3.832 ns, 484.3 mV, 353.1 mV
+
+The first bench read bit 0 alone against a ladder of 25 spare sense amplifiers and took the
+levels 6 ns after A0 crossed half supply. On the estimated-wire core it gave 7.962 ns, 441.9 and
+288.5 mV at tt, -109.6 and 342.6 mV at ss, and 131.2 and 239.4 mV at sf; the levels are now taken
+6 ns after the address source starts to move, as in the sense bench, which is 0.11 to 0.16 ns
+earlier and costs the SN-low margin 8 to 28 mV. The drawn-core column is with the bench's 10 Gohm
+shunt (``doc/design_notes.rst``, The 32-cell trip-point sweep under mismatch); with a 1 Tohm
+shunt and without one the five corners read the same within 0.2 mV.
+
+Tolerance. At ss on the estimated-wire core, reltol=1e-3 gave 7.999 ns, -120.25 and 343.22 mV in
+38 s of CPU, against 7.962 ns, -118.53 and 342.09 mV in 54 s at the deck's 1e-4. A run takes
+about a minute a corner at 1e-4 since the solver change, so the bench keeps 1e-4.
+
+Model. The model's 32-cell curve had used the drawn 16-cell core's loads and ran 19 to 30% faster
+than the estimated-wire bench (3.324 against 4.306 ns at tt, 5.586 against 7.962 ns at ss). With
+the loads of the core that each bench simulates, measured by the model bench as block figures,
+the model's access time is within 5% of the drawn-core bench at every corner (sixth model
+sweep):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Access, transistors and model
+     - SN low, transistors and model
+     - SN high, transistors and model
+   * - tt
+     - 2.964 and 2.909 ns
+     - 26.0 and 10.8 mV
+     - 972.1 and 931.7 mV
+   * - ss
+     - 5.114 and 4.874 ns
+     - 184.6 and 206.6 mV
+     - 913.9 and 957.9 mV
+   * - ff
+     - 2.226 and 2.244 ns
+     - 14.3 and 5.2 mV
+     - 1017.1 and 914.5 mV
+   * - sf
+     - 3.972 and 3.788 ns
+     - 124.0 and 96.1 mV
+     - 848.5 and 747.2 mV
+   * - fs
+     - 3.832 and 3.776 ns
+     - 55.5 and 38.3 mV
+     - 893.2 and 928.4 mV
+
+The SN-low level is within 15% at ss alone. Elsewhere it lies 9 to 28 mV from the transistors'
+on levels of 14 to 124 mV (22 to 64%), and the SN-low margins agree within 6%. After the trip
+point the model falls through SN and the weighted inner nodes (23 fF at tt), while the
+transistors' tail follows the string's slowest mode (about 33 fF), and neither capacitance alone
+gives the level. The SN-high level is within 12%, and the SN-high margin reads 35 to 45% low at
+ff and sf. On the estimated-wire core, with its loads, the model was within 8% of the access and
+within 15% of the SN-low level at every corner.
+
+Mismatch. ``make string32`` ran the bench with 20 fixed-seed mismatch samples at ss, sf and fs
+on the drawn core (``signoff sim signoff/rom.toml string32 --corner ss,sf,fs --samples 20``,
+work tree, 6 runs at once, 11.1 minutes of wall time and 60.3 minutes of CPU). Every sample met
+every row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Access
+     - SN-low margin
+     - SN-high margin
+   * - ss
+     - 5.119 to 5.307 ns (sigma 0.049)
+     - 336.9 to 376.9 mV (sigma 9.2)
+     - 314.3 to 352.6 mV (sigma 9.7)
+   * - sf
+     - 3.954 to 4.085 ns (sigma 0.032)
+     - 464.7 to 494.7 mV (sigma 7.7)
+     - 182.8 to 228.2 mV (sigma 10.9)
+   * - fs
+     - 3.832 to 3.943 ns (sigma 0.030)
+     - 457.3 to 482.2 mV (sigma 6.2)
+     - 314.7 to 353.8 mV (sigma 9.5)
+
+The first run of the target, with a 1 Tohm shunt, lost sample 20 at ss in its trip-point sweep
+(``doc/design_notes.rst``, The 32-cell trip-point sweep under mismatch); its other 59 samples
+gave the same ranges within 0.3 mV at sf and fs.
 
 Power-up start (review R2)
 --------------------------
