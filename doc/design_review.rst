@@ -290,10 +290,10 @@ whose cover is a part not yet built says so, and that part stands in ``signoff/p
        SN-high read kept only 225 mV at sf, so a higher trip point or a weaker keeper uses it
        up first.
      - serious
-     - Cell width and a later PRE_N end were tried first, in the model and on transistors, then
-       the keeper. None was needed: on the 32-cell core drawn and extracted the sense path is
-       unchanged and every row holds. The model's lever table shows the 1.2 um cell losing SN
-       high at ff and sf, as the transistors did.
+     - The cell width was tried first, in the model and on transistors, a later PRE_N end in the
+       model, then the keeper and the trip point. None was kept: on the 32-cell core drawn and
+       extracted the sense path is unchanged and every row holds. The wider cell lost SN high at
+       ff and sf in the model and on transistors.
      - string32 rows at every corner (string32_access, string32_sn_low, string32_sn_high);
        ``make string32``, 20 samples at ss, sf and fs; ``python3 -m model.levers``;
        ``doc/string32.rst``
