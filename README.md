@@ -162,7 +162,7 @@ time.
 | `make crossings` | Access, sense and glitch at the seven supply and temperature crossings beyond the five corners (outside CI). |
 | `make glitch-sweep` | PRE_N and SN0 against the width of a pulse on A0 at ss, which shows the ATD's runt window (outside CI). |
 | `make mismatch` | The sense bench with 100 fixed-seed mismatch samples at sf and at fs (outside CI). |
-| `make string32` | The two worst reads of a 32-cell string through the same sense path, at ss and sf (outside CI). |
+| `make string32` | The string32 bench, the two worst reads of a 32-cell string through the same sense path on a drawn 32-cell core, with 20 fixed-seed mismatch samples at ss, sf and fs (outside CI). |
 | `make macro-read` | The 64-word read at ss on the whole macro extracted (outside CI). |
 | `make macro-margin` | The margin bench at ss and fs with 20 fixed-seed mismatch samples on the whole macro extracted (outside CI). |
 | `make rules` | The latch-up tie distance and wide-line spacing of every drawn block and of the macro. |
