@@ -111,7 +111,12 @@ Core
 ----
 
 The core is drawn by ``layout/rom_core.py`` straight from the code file, so the layout and
-``cells/rom_core.spice`` come from the same ``rimstone.codefile`` mapping.
+``cells/rom_core.spice`` come from the same ``rimstone.codefile`` mapping. The cell's width and
+length are ``CELL_W`` and ``CELL_L`` of ``layout/drawing.py``, which rom_margin's replica string,
+rom_atd's dummy word line, the core's netlist writer and the model bench's chains take as well.
+With ``--cells 32`` the script draws the 32-cell core of the string32 bench (``doc/string32.rst``)
+from its own 128-word code file at the same pitches, its string ends, top ties and top VSS rail
+moved up by sixteen word-line pitches.
 
 .. image:: rom_core_layout.png
    :width: 100%

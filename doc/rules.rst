@@ -118,4 +118,6 @@ Its ties are two rows of P+ diffusion across the array, below and above the stri
 N+ point is at (-0.15, -1.85) um, about halfway between them.
 A brute-force check that sampled the same N+ area on a 0.05 um grid, plus every vertex, and took
 the exact distance to each tie edge found the same 9.42 um. These figures move with the layout,
-so the sign-off run is the one to quote.
+so the sign-off run is the one to quote. The bench also measures the 32-cell core of the
+string32 bench, whose ties sit 8 um further apart: 13.82 um for LU.b and no wide-line violation
+(``$PYTHON_EXE layout/rules.py build/gds/rom_core32.gds``, work tree).

@@ -211,6 +211,31 @@ SN-high margin of the 32-cell string:
      - 4.82 ns, 312 mV, 204 mV
      - 2.86 ns, 544 mV, 207 mV
 
+The same runs gave the 16-cell figures below, nominal, on a schematic 16-cell core of the same
+cell with its estimated wire loads (the access bench at ss and sf, and the sense bench's SN-high
+and SN-low margins at ss, sf and ff). The keeper lengths and the 1.0 um cell missed on the 32-cell
+string already and were not run on 16 cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Access, ss and sf
+     - SN-high margin, ss, sf and ff
+     - SN-low margin, ss, sf and ff
+   * - none, 0.8 um cells
+     - 4.13 and 3.38 ns
+     - 459, 384 and 498 mV
+     - 546, 607 and 724 mV
+   * - 1. cell 1.2 um
+     - 3.37 and 2.85 ns
+     - 426, 343 and 446 mV
+     - 562, 620 and 724 mV
+   * - 3. cell 1.2 um and first-inverter NMOS 1.5 um
+     - 3.50 and 3.01 ns
+     - 472, 434 and 581 mV
+     - 518, 532 and 591 mV
+
 The wider cell fixed the SN-low read and lost the SN-high read. The inner nodes of a blocked
 string charge only to about VDD minus a threshold, and a larger string capacitance pulls SN down
 toward them, so the SN-high margin at ff fell from 236 to 132 and -1 mV at 1.0 and 1.2 um. The
