@@ -157,7 +157,8 @@ Performance
 -----------
 
 The table holds every bound row of the specification at every corner where it applies, from
-``signoff run signoff/rom.toml`` in the clean-clone ``.ci/run`` of 2026-12-25, and under them
+``signoff run signoff/rom.toml`` in the clean-clone ``.ci/run`` of 2026-12-25 after the 32-cell
+core was drawn, and under them
 the macro's own rows from ``signoff run signoff/rimstone_rom.toml`` in the same run. Each figure
 is the worst of its runs at that corner (for the sense rows, of ten fixed-seed mismatch
 samples). "extracted blocks" marks a figure with every drawn block extracted on its own inside
@@ -178,25 +179,25 @@ The model row compares the model's access time with the transistors' for the mod
      - Transistors, extracted blocks (ns)
      - Error
    * - tt
-     - 2.278
+     - 2.192
      - 2.191
-     - 3.98%
+     - 0.05%
    * - ss
-     - 3.489
+     - 3.359
      - 3.460
-     - 0.84%
+     - 2.93%
    * - ff
-     - 1.761
+     - 1.689
      - 1.672
-     - 5.29%
+     - 1.00%
    * - sf
-     - 2.967
+     - 2.857
      - 2.901
-     - 2.26%
+     - 1.50%
    * - fs
-     - 2.821
+     - 2.709
      - 2.701
-     - 4.46%
+     - 0.31%
 
 .. image:: access_corners.png
    :width: 80%
@@ -421,11 +422,14 @@ Model
 figures (address buffer and decoder delay, PRE_N width, the string's on-resistance against cell
 position, bitline, mux and sense-node capacitance, keeper, precharge and margin pull-up
 currents, the first inverter's trip point and delay). The model bench simulates each block at
-the corner in the same run as the transistor access time, and the two agree within 6% at
-every corner (0.84% at ss to 5.29% at ff, sign-off run, on the model's worst step). Over every
-step of the model bench whose last output rises in both, the model is 3.0% (sf) to 10.7% (fs)
+the corner in the same run as the transistor access time, and the two agree within 3% at
+every corner (0.05% at tt to 2.93% at ss, sign-off run, on the model's worst step). Over every
+step of the model bench whose last output rises in both, the model is 1.5% (ff) to 9.3% (fs)
 off, and the selector of the worst steps keeps every case within that error of the worst.
-``make model-sweep`` tabulates the model against corner, string position and mismatch.
+The same equations with the loads of the drawn 32-cell core, which the model bench also
+measures, give the 32-cell string's access within 5% of the string32 bench at every corner
+(``doc/runs.rst``, 32-cell string). ``make model-sweep`` tabulates the model against corner,
+string position and mismatch, and ``python3 -m model.levers`` against the sense path's levers.
 
 .. image:: model_access_position.png
    :width: 80%
@@ -435,6 +439,8 @@ off, and the selector of the worst steps keeps every case within that error of t
 
 Both plots are model. The first gives the access time of a string whose only stored 1 sits at
 each position, read right after a neighbouring row blocked the same string, for the 16-cell
-strings of this macro and for 32-cell strings. The second gives the worst sense margins of the
+strings of this macro and for 32-cell strings. That read opens the string while PRE_N is still
+low, so the precharge holds every inner node at its divider level whatever the position, and
+the lines are flat. The second gives the worst sense margins of the
 code file against the mismatch shift of the cell and sense-amplifier figures, in sigma of their
 spread over the model bench's fixed-seed samples.

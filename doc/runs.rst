@@ -16,10 +16,12 @@ The sign-off figures come from ``make check`` in ``.ci/run`` on a clean clone wi
 on 2026-12-25 (the run that the datasheet and the README name), which runs ``signoff run`` on
 the nine configurations: ``rom.toml`` on six cores beside two lanes that take
 ``rimstone_rom.toml`` and the seven blocks' own in turn on one core each. All nine ended SIGNOFF
-PASS, and ``signoff/pending`` holds the 32-cell string alone. That run, after the worst steps
-were chosen from the code file and rom_margin's replica from the code (Worst steps from the code
-file, below, and ``doc/product_codes.rst``), took 1384 s of wall time and 9,387 s (156 minutes)
-of CPU. Before those changes, attempt 6 of the CPU budget (below) took 1691 s and 192 minutes,
+PASS, and ``signoff/pending`` is empty. That run, after the 32-cell core was drawn and the
+string32 bench joined ``rom.toml`` (32-cell string, below), took 1454 s of wall time and 9,598 s
+(159 minutes) of CPU, and ``rom.toml``'s spec check 1356 s. The run before it, after the worst
+steps were chosen from the code file and rom_margin's replica from the code (Worst steps from
+the code file, below, and ``doc/product_codes.rst``), took 1384 s and 9,387 s (156 minutes), and
+one more on that final commit 1279 s and 143 minutes. Before those changes, attempt 6 of the CPU budget (below) took 1691 s and 192 minutes,
 with the same figures as attempt 5 and as the run on that final code commit (1502 s, 173
 minutes).
 Every drawn block is simulated with its parallel fingers joined (The merged fingers, below);
@@ -75,11 +77,11 @@ the run's values) holds every bound row at every corner. The figures that it doe
      - 321.8
      - 235.0
    * - Model access time, ns (model bench, worst step 49 to 48)
-     - 2.278
-     - 3.489
-     - 1.761
-     - 2.967
-     - 2.821
+     - 2.192
+     - 3.359
+     - 1.689
+     - 2.857
+     - 2.709
    * - Transistor access time of that step, ns (same run)
      - 2.191
      - 3.460
@@ -112,11 +114,59 @@ header. Over 50 runs (5 corners, 10 mismatch samples each) the worst SN-high lev
 above its own first inverter's trip point (sf, sample 5), and the worst SN-low level 517.6 mV
 below it (fs, sample 3). The limit is 150 mV for both. Every read, margin read, glitch read,
 self-test run and wake gave 0 errors at every corner. The largest distance from N+ to a
-substrate tie is 10.30 um, in rom_rowdec and so in the macro, against 20 um.
+substrate tie is 13.82 um, in the 32-cell core, and 10.30 um in rom_rowdec and so in the macro,
+against 20 um.
 
 The model bench's transistor access time is that of the model's worst step alone, from the
 first address pin at half supply, so it sits 0.05 to 0.12 ns under the access bench's figure,
 which takes the last data crossing over every step.
+
+Before and after the 32-cell work
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 32-cell work drew the 32-cell core, took the cell size into ``layout/drawing.py`` and
+changed the model, and left every block of the 16-cell macro as it was: every GDS and netlist of
+the macro was rebuilt byte-identical. The clean-clone CI runs before it (1384 s, 156 minutes)
+and after it (1454 s, 159 minutes) give the 16-cell figures side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, worst corner
+     - Before
+     - After
+   * - Access time, extracted blocks (ss)
+     - 3.461 ns
+     - 3.461 ns
+   * - Access time, extracted macro (ss)
+     - 3.538 ns
+     - 3.538 ns
+   * - SN-high margin over 50 samples (sf, sample 5)
+     - 371.0 mV
+     - 371.0 mV
+   * - SN-low margin over 50 samples (fs, sample 3)
+     - 517.6 mV
+     - 517.6 mV
+   * - Margin-mode rise (fs)
+     - 235.0 mV
+     - 235.0 mV
+   * - Active power (tt)
+     - 126.6 uW
+     - 126.6 uW
+   * - Standby, extracted blocks and extracted macro (ff)
+     - 1.083 and 1.087 uA
+     - 1.083 and 1.087 uA
+   * - Model access against transistors, worst corner
+     - 5.29% (ff)
+     - 2.93% (ss)
+   * - Model error over the steps whose last output rises, worst corner
+     - 10.7% (fs)
+     - 9.3% (fs)
+
+Only the model moved, toward the transistors: its worst step's access went from 2.278, 3.489,
+1.761, 2.967 and 2.821 ns to 2.192, 3.359, 1.689, 2.857 and 2.709 ns at tt, ss, ff, sf and fs,
+against 2.191, 3.460, 1.672, 2.901 and 2.701 ns on transistors. The selector's lists for the
+qualification code stayed the same, but for two access steps 0.03% apart that traded places.
 
 Self-test and its logic
 -----------------------

@@ -27,7 +27,7 @@ every corner, standby, the self-test and the code-file flow.
 ## Results
 
 The figures below come from `make check` in `.ci/run` on a clean clone with an empty HOME on
-2026-12-25, which runs the nine configurations in `signoff/`, never more simulations than cores; every one ended
+2026-12-25, after the 32-cell core was drawn, which runs the nine configurations in `signoff/`, never more simulations than cores; every one ended
 SIGNOFF PASS. "Extracted macro" is the assembled rimstone_rom, every block drawn and the routed
 self-test included, after one flat Magic extraction (capacitance only), judged by
 `signoff/rimstone_rom.toml`; "extracted blocks" is every drawn block extracted on its own, with its parallel fingers joined into one device, inside
@@ -49,7 +49,10 @@ the worst of tt, ss, ff, sf and fs unless a corner is named, and `doc/runs.rst` 
 | Average supply power, 100 MHz random addresses | at most 0.6 mW at tt | 0.127 mW, met | extracted blocks | tt |
 | Standby current, self-test logic included | at most 2 uA at ff | 1.083 uA, met | extracted blocks | ff |
 | Read after a 1 ns address skew and 0.2 ns and 0.5 ns pulses on A0 (our own row) | 0 bit errors | 0, met | extracted blocks | every corner |
-| Model access time against transistors | within 15% | 5.29%, met | model and extracted blocks | ff |
+| Access time of a 32-cell string through the same sense path, its two worst reads (our own row) | at most 6 ns | 5.11 ns, met | extracted blocks, 32-cell core drawn and extracted | ss |
+| SN-low level of the 32-cell read below trip point at 6 ns (our own row) | at least 150 mV | 378.2 mV, met | extracted blocks, 32-cell core drawn and extracted | ss |
+| SN-high level of the 32-cell read above trip point at 6 ns (our own row) | at least 150 mV | 227.8 mV, met | extracted blocks, 32-cell core drawn and extracted | sf |
+| Model access time against transistors | within 15% | 2.93%, met | model and extracted blocks | ss |
 | Chosen cases that the played lists miss (our own row, selection_stale) | 0 | 0, met | model | every corner |
 | Self-test on the transistor-level macro, from power-up with A at 0, DONE and PASS at 0 after TEST falls | 0 failures | 0, met | extracted blocks | every corner |
 | Self-test woken behind its header, BA from 63 to 0 and on (our own row) | 0 wrong steps | 0, met | routed self-test | every corner |
@@ -58,7 +61,7 @@ the worst of tt, ss, ff, sf and fs unless a corner is named, and `doc/runs.rst` 
 | Self-test logic, unknown outputs after reset | 0 | 0, met | logic | |
 | Self-test logic routed at 80% utilisation, violations | 0 | 0, met | routed logic | |
 | Self-test logic, worst setup and hold slack, 10% late derate | at least 0 ns | 0.402 ns and 0.082 ns, met | routed logic | slow corner |
-| Largest distance from N+ to a substrate tie (LU.b), every drawn block and the macro | at most 20 um | 10.30 um, met | layout | rom_rowdec |
+| Largest distance from N+ to a substrate tie (LU.b), every drawn block, the 32-cell core and the macro | at most 20 um | 13.82 um, met | layout | rom_core32 (10.30 um in rom_rowdec and the macro) |
 | Spacing beside wide lines, every drawn block and the macro | 0 violations | 0, met | layout | |
 | Access time in the configurations of rom_core, rom_sense, rom_rowdec, rom_atd, rom_addrbuf and rom_addrbuf_row | at most 6 ns | 3.46 ns, met | extracted blocks | ss |
 | Margin shift in the configuration of rom_margin | at least 100 mV | 236.4 mV, met | extracted blocks | fs |
@@ -75,11 +78,19 @@ array with its four tree muxes) takes 28.2 x 20.9 um, 588.5 um2 or 2.30 um2 a bi
 self-test with its supply header 6,045 um2, a third of the macro; the datasheet's Area section
 has each block. The planted faults (a slow precharge stretch drawn and typed in the ATD, a
 margin pull-up typed and drawn at the keeper's width, a cell drawn against the code file and a
-wrong MISR tap) are each caught by the row they aim at. `signoff/pending` holds the 32-cell
-string alone, which misses the access time at ss. The CI run above, after the worst steps were
-chosen from the code file and the margin replica from the code, took 156 CPU-minutes in 23
-minutes of wall time, and one more on the final commit, with every figure the same, 143 in 21,
-inside the budget of under 200 minutes (`doc/runs.rst`, CPU budget).
+wrong MISR tap) are each caught by the row they aim at. `signoff/pending` is empty.
+
+The sense path also serves the later macro's 32-cell strings. The string32 bench reads the two
+worst cases of a 32-cell string, drawn by the core's script and extracted, through the same
+address buffers, ATD and sense amplifiers, and its three rows above hold at every corner with
+the sense path unchanged; with 20 mismatch samples at ss, sf and fs the slowest read took 5.31 ns
+and the margins stayed at 336.9 mV (SN low, ss) and 182.8 mV (SN high, sf) or more
+(`doc/string32.rst`, outside CI). An earlier run on a 32-cell core typed out with estimated wire
+loads had missed at ss, because the estimate gave the string a bitline wire that a NAND string
+does not have. Margin mode on 32-cell strings needs a longer replica in rom_margin and is not built.
+
+The CI run above took 159 CPU-minutes in 24 minutes of wall time, inside the budget of under 200
+minutes (`doc/runs.rst`, CPU budget).
 
 ## Using the macro
 
