@@ -389,7 +389,8 @@ def string32_figures(waveform, trips, vdd):
     """Access time and the worst SN-low and SN-high margins over the four bits of the 32-cell bench,
     in seconds and volts, with a line for each bit of each read. The access runs from A0 at half
     supply to the last data crossing in the read's cycle, the levels are taken 6 ns after the
-    address source starts to move, and each bit must read its word at the end of the cycle."""
+    address source starts to move. The word before each read holds the other data, so every bit
+    must cross half supply in the read's cycle and read its word at the end of it."""
     access, low, high, report = [], [], [], []
     for name, start, data in STRING32_READS:
         stop = start + PERIOD
@@ -401,16 +402,14 @@ def string32_figures(waveform, trips, vdd):
             raise MeasureError(f"{name} read: D read {bits} at the end of the cycle, {data} expected on every bit")
         for bit in range(BITS):
             moves = waveform.crossings(f"v(d{bit})", vdd / 2, edges[0], stop)
+            if not moves:
+                raise MeasureError(f"{name} read: D{bit} never crossed half supply")
             level = waveform.at(f"v(sn{bit})", start + SENSE_AT)
             margin = trips[bit] - level if data else level - trips[bit]
             (low if data else high).append(margin)
-            if moves:
-                access.append(moves[-1] - edges[0])
-            shown = f"D at {(moves[-1] - edges[0]) * 1e9:.3f} ns" if moves else "D does not move"
-            report.append(f"{name} read, bit {bit}: {shown}, SN {level * 1e3:.1f} mV, "
+            access.append(moves[-1] - edges[0])
+            report.append(f"{name} read, bit {bit}: D at {access[-1] * 1e9:.3f} ns, SN {level * 1e3:.1f} mV, "
                           f"{margin * 1e3:.1f} mV from its trip point")
-    if not access:
-        raise MeasureError("no data output moved in either read")
     return max(access), min(low), min(high), report
 
 

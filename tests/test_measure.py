@@ -607,6 +607,18 @@ def test_string32_wrong_word_at_the_end_of_the_cycle_fails(tmp_path):
         measure.string32_figures(waveform, [0.6] * 4, VDD)
 
 
+def test_string32_bit_that_never_moves_fails(tmp_path):
+    # D2 already high through word 30 reads 1 at the end of the SN-low read without a crossing
+    times = ([1e-9] * 4, [1e-9] * 4)
+    waveform = string32_waveform(tmp_path, times, [0.3] * 4, [0.9] * 4)
+    values = waveform.signal("v(d2)")
+    for index, t in enumerate(waveform.time):
+        if t < 30e-9:
+            values[index] = VDD
+    with pytest.raises(MeasureError, match="D2 never crossed"):
+        measure.string32_figures(waveform, [0.6] * 4, VDD)
+
+
 def test_string32_cli_prints_figures_and_fails_without_its_files(tmp_path, capsys):
     times = ([4e-9] * 4, [0.5e-9] * 4)
     string32_waveform(tmp_path, times, [0.3] * 4, [0.9] * 4)
