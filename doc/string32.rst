@@ -19,8 +19,9 @@ ports keep their names A4 and A5 (in the macro they would carry A5 and A6). ``ma
 draws, extracts and merges it like every drawn block, and ``signoff/rom.toml`` lists it as the
 cell rom_core32, so the bench simulates the extracted core. Its layout passed the kit's KLayout
 deck and matched its netlist in netgen (``signoff run --only drc,lvs`` on a configuration that
-listed it alone, work tree), and the rules bench measures it with the other drawn blocks. It
-takes 814.1 um2.
+listed it alone, work tree), and the rules bench measures it with the other drawn blocks. Every
+run of ``signoff/rom.toml`` matches it again in netgen before extracting it, but its DRC ran only
+that once, because it has no configuration of its own. It takes 814.1 um2.
 
 ``tests/cases/string32.hex`` stores 1 in words 31 and 32 and 0 everywhere else, so every data
 bit has the same two strings under A[6:5] = 0 and 1:
