@@ -55,9 +55,6 @@ def top_shift(cells):
     return (cells - CELLS) * CELL_PITCH
 
 
-VSS_CONTACT_Y = vss_contact_y(CELLS)
-
-
 def string_x(index):
     return index * STRING_PITCH
 
