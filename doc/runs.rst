@@ -20,7 +20,9 @@ PASS, and ``signoff/pending`` is empty. That run, after the 32-cell core was dra
 string32 bench joined ``rom.toml`` (32-cell string, below), took 1454 s of wall time and 9,598 s
 (159 minutes) of CPU, and ``rom.toml``'s spec check 1356 s. One more clean-clone run, on the
 commit after the string32 measure was made to refuse a bit that never crosses, took 1372 s and
-9,096 s (151 minutes), with every figure of both values files the same. The run before it, after the worst
+9,096 s (151 minutes), with every figure of both values files the same. The only commit after
+it that touched code dropped an unread constant from ``layout/rom_core.py``, and the 16- and
+32-cell cores and rom_margin were rebuilt byte-identical. The run before it, after the worst
 steps were chosen from the code file and rom_margin's replica from the code (Worst steps from
 the code file, below, and ``doc/product_codes.rst``), took 1384 s and 9,387 s (156 minutes), and
 one more on that final commit 1279 s and 143 minutes. Before those changes, attempt 6 of the CPU budget (below) took 1691 s and 192 minutes,

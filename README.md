@@ -89,8 +89,8 @@ and the margins stayed at 336.9 mV (SN low, ss) and 182.8 mV (SN high, sf) or mo
 loads had missed at ss, because the estimate gave the string a bitline wire that a NAND string
 does not have. Margin mode on 32-cell strings needs a longer replica in rom_margin and is not built.
 
-The CI run above took 159 CPU-minutes in 24 minutes of wall time, and one more on the final code
-commit, with every figure the same, 151 in 23, inside the budget of under 200 minutes
+The CI run above took 159 CPU-minutes in 24 minutes of wall time, and one more after the string32
+measure was made stricter, with every figure the same, 151 in 23, inside the budget of under 200 minutes
 (`doc/runs.rst`, CPU budget).
 
 ## Using the macro
